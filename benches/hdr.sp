@@ -1,0 +1,99 @@
+* osavia_hdr bench: header on-resistance, header leakage, CT discharge time and leakage, wake-up
+* Six copies of the block, one per figure, in one transient. Each copy's EN comes from a kit buf_2 on
+* the sequencer's logic rail VLOG, fed by a PWL with 1 ns edges. VLOG defaults to 1.71 V, the low end
+* of the logic rail: the worst case for the EN inverter, whose high input then sits under VDD.
+.include ../circuits/osavia_hdr.spice
+
+.param vlog=1.71
+.param iload=1m
+.param c0=1n
+
+Vlog vlog 0 {vlog}
+Vin_hi inhi 0 {vlog}
+Vin_lo inlo 0 0
+* wake: EN rises at 2 us; discharge: EN falls at 2 us
+Vin_up inup 0 PWL(0 0 2u 0 2.001u {vlog})
+Vin_dn indn 0 PWL(0 {vlog} 2u {vlog} 2.001u 0)
+
+* 1: ron_ohm. EN=1, 1 mA drawn from VDDI (about the loop's peak supply current), VDD-VDDI per mA.
+Xb1 inhi 0 0 vlog vlog en1 sky130_fd_sc_hd__buf_2
+Vdd1 vdd1 0 {vdd}
+X1 en1 vdd1 vddi1 ct1 0 osavia_hdr
+I1 vddi1 0 {iload}
+C1 ct1 0 {c0}
+
+* 2: leak_na. EN=0, VDDI held at 0 V: the full supply across the header; current from VDD.
+Xb2 inlo 0 0 vlog vlog en2 sky130_fd_sc_hd__buf_2
+Vdd2 vdd2 0 {vdd}
+X2 en2 vdd2 vddi2 ct2 0 osavia_hdr
+Vvddi2 vddi2 0 0
+C2 ct2 0 {c0}
+
+* 3: tau_dis_us. EN falls at 2 us; C0 = 1 nF at CT starts at 1.2 V; time from EN at 50% to CT at 1.2/e.
+*    VDDI carries the other blocks' load (20 pF, 10 kOhm).
+Xb3 indn 0 0 vlog vlog en3 sky130_fd_sc_hd__buf_2
+Vdd3 vdd3 0 {vdd}
+X3 en3 vdd3 vddi3 ct3 0 osavia_hdr
+C3 ct3 0 {c0}
+Cl3 vddi3 0 20p
+Rl3 vddi3 0 10k
+.ic v(ct3)=1.2
+
+* 4: dis_leak_na. EN=1, CT held at 1.2 V; current into CT.
+Xb4 inhi 0 0 vlog vlog en4 sky130_fd_sc_hd__buf_2
+Vdd4 vdd4 0 {vdd}
+X4 en4 vdd4 vddi4 ct4 0 osavia_hdr
+Vct4 ct4 0 1.2
+Cl4 vddi4 0 20p
+Rl4 vddi4 0 10k
+
+* 5: wake_us. EN rises at 2 us; VDDI loaded by 20 pF and 10 kOhm; EN at 50% to VDDI at 95% of VDD.
+*    wake_peak_ma: the inrush, peak current from VDD while VDDI charges.
+Xb5 inup 0 0 vlog vlog en5 sky130_fd_sc_hd__buf_2
+Vdd5 vdd5 0 {vdd}
+X5 en5 vdd5 vddi5 ct5 0 osavia_hdr
+Cl5 vddi5 0 20p
+Rl5 vddi5 0 10k
+C5 ct5 0 {c0}
+
+* 6: en_on_na. EN=1 at the logic rail's low end, VDDI unloaded: the EN inverter's current from VDD
+*    while enabled (its PMOS sees VDD-VLOG of gate drive), with the header's own junction leakage.
+Xb6 inhi 0 0 vlog vlog en6 sky130_fd_sc_hd__buf_2
+Vdd6 vdd6 0 {vdd}
+X6 en6 vdd6 vddi6 ct6 0 osavia_hdr
+C6 ct6 0 {c0}
+
+.save v(en1) v(vdd1) v(vddi1) i(vdd2) v(en3) v(ct3) i(vct4) v(en5) v(vddi5) i(vdd5) i(vdd6)
+
+.csparam vsup={vdd}
+.csparam vl={vlog}
+.csparam il={iload}
+.control
+tran 2n 12u 0 5n
+let dv1 = v(vdd1) - v(vddi1)
+meas tran dv1_v avg dv1 from=10u to=12u
+meas tran i2_a avg i(vdd2) from=10u to=12u
+let v50 = vl/2
+let vdis = 1.2*exp(-1)
+let v95 = 0.95*vsup
+meas tran tdis_s trig v(en3) val=v50 fall=1 targ v(ct3) val=vdis fall=1
+meas tran i4_a avg i(vct4) from=10u to=12u
+meas tran twake_s trig v(en5) val=v50 rise=1 targ v(vddi5) val=v95 rise=1
+meas tran i6_a avg i(vdd6) from=10u to=12u
+meas tran i5pk_a min i(vdd5) from=1.9u to=3u
+let ron_ohm = dv1_v/il
+let leak_na = -i2_a*1e9
+let tau_dis_us = tdis_s*1e6
+let dis_leak_na = -i4_a*1e9
+let wake_us = twake_s*1e6
+let en_on_na = -i6_a*1e9
+let wake_peak_ma = -i5pk_a*1e3
+print ron_ohm
+print leak_na
+print tau_dis_us
+print dis_leak_na
+print wake_us
+print en_on_na
+print wake_peak_ma
+.endc
+.end

@@ -1,0 +1,41 @@
+* trigloop: osavia_trig in the product's relaxation loop (block bench)
+* OUT -> kit inverters sky130_fd_sc_hd__inv_2 then __inv_8 (stand-in for osavia_drv, same supply)
+* -> 47 kOhm -> IN, C0 = 1 nF from IN to VSS, 5 pF on the resistor's driven end (pad and lead).
+* The loop inverts once: IN low -> OUT high -> DRV high charges C0 up to VSPH, then down to VSPL.
+* Expected period 1.386*R*C0 = 65 us at VSPL/VSPH = VDD/3, 2VDD/3.
+* Figures: period_us (mean of 8 periods after 2 settling periods), duty_pct (DRV high, from the
+* integral of v(drv) over the same 8 whole periods), i_trig_ua (the trigger's own supply current,
+* mean over the same whole periods, read from its own 0 V ammeter on the common supply).
+.include ../circuits/osavia_trig.spice
+.param rloop=47k c0=1n
+
+Vdd  vdd  0 {vdd}
+Vit  vdd  vddt 0
+Xdut in out vddt 0 osavia_trig
+Xi1  out 0 0 vdd vdd mid sky130_fd_sc_hd__inv_2
+Xi2  mid 0 0 vdd vdd drv sky130_fd_sc_hd__inv_8
+Cdrv drv 0 5p
+Rl   drv in {rloop}
+C0   in 0 {c0}
+.ic v(in)=0
+
+.csparam vsup={vdd}
+.csparam tstop={14*1.386*rloop*c0}
+.save v(in) v(out) v(drv) i(vit)
+.control
+let vh = 0.5*vsup
+set vhalfs = "$&vh"
+tran 5n $&tstop 0 20n uic
+* DRV falls when IN reaches VSPH; fall 1 is the first edge from reset. Skip falls 1..2 (settling)
+meas tran tf3 when v(drv)=$vhalfs fall=3
+meas tran tf11 when v(drv)=$vhalfs fall=11
+set t3s = "$&tf3"
+set t11s = "$&tf11"
+meas tran hi integ v(drv) from=$t3s to=$t11s
+meas tran iavg avg i(vit) from=$t3s to=$t11s
+let period_us = (tf11 - tf3)/8*1e6
+let duty_pct = 100*hi/(vsup*(tf11 - tf3))
+let i_trig_ua = iavg*1e6
+print period_us duty_pct i_trig_ua
+.endc
+.end
