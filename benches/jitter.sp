@@ -6,8 +6,11 @@
 * 2. XH, XL: each input held through 200 kOhm with C0 = 1 nF on IN (as in the loop), 5 mV before
 *    its threshold: XH at VSPH - 5 mV approached from below (.nodeset OUT high), XL at VSPL + 5 mV
 *    approached from above (.nodeset OUT low). OUT loaded with 30 fF (driver inverter 1 and wire).
-* 3. .noise of each OUT, 50 Hz .. 1 GHz; sigma = integrated output noise / low-frequency gain
-*    |v(out)/v(in)| at 50 Hz (from .ac). The run fails (line "Error:") if a held state is wrong.
+* 3. .noise of each trigger's core node N (the regenerating node whose crossing decides the switch;
+*    OUT follows N through the two output inverters, which sit at a rail while N is held, so their
+*    gain there is near zero and their own noise moves no crossing), 50 Hz .. 1 GHz;
+*    sigma = integrated noise at N / low-frequency gain |v(N)/v(in)| at 50 Hz (from .ac).
+*    The run fails (line "Error:") if a held state (read at OUT) is wrong.
 * 4. A threshold error dv moves the period by R C0 dv (1/(VDD-V) + 1/V); R cancels:
 *    period_jitter_pct = 100*sqrt((sH*(1/(VDD-VSPH)+1/VSPH))^2 + (sL*(1/(VDD-VSPL)+1/VSPL))^2)
 *                        / (ln((VDD-VSPL)/(VDD-VSPH)) + ln(VSPH/VSPL))
@@ -33,12 +36,14 @@ CL inl 0 1n
 XL inl outl vdd 0 osavia_trig
 CLL outl 0 30f
 
-* approach-side states; internal nodes too, so that Newton starts on the branch: XH (OUT high) has
-* X near VIN - VTHN (about 0.6 V) and Y at VDDI; XL (OUT low) has X at 0 and Y near VIN + |VTHP|.
+* approach-side states; internal nodes too, so that Newton starts on the branch: XH (OUT high, core
+* node N high, P low) has X near VIN - VTHN (about 0.7 V) and Y at VDDI; XL (OUT low, N low, P high)
+* has X at 0 and Y near VIN + |VTHP|.
 * Newton needs more than the default 100 iterations here; without them the op falls back to
 * gmin/source stepping, which drops the nodesets and lands on the far branch.
 .options itl1=1000
-.nodeset v(outh)={vdd} v(xh.x)=0.6 v(xh.y)={vdd} v(outl)=0 v(xl.x)=0 v(xl.y)={vdd/3+0.55}
+.nodeset v(outh)={vdd} v(xh.n)={vdd} v(xh.p)=0 v(xh.x)=0.7 v(xh.y)={vdd}
+.nodeset v(outl)=0 v(xl.n)=0 v(xl.p)={vdd} v(xl.x)=0 v(xl.y)={vdd/3+0.55}
 
 .csparam vsup={vdd}
 .csparam tend={60u+2*tw}
@@ -73,17 +78,17 @@ if vout_held_l_v gt vh
   echo "Error: XL held above VSPL is not in the OUT-low state"
 end
 ac lin 1 50 50
-let gh = mag(v(outh)/v(inh))
-let gl = mag(v(outl)/v(inl))
+let gh = mag(v(xh.n)/v(inh))
+let gl = mag(v(xl.n)/v(inl))
 let gain_h_vv = gh
 let gain_l_vv = gl
 print gain_h_vv gain_l_vv
 set ghs = "$&gain_h_vv"
 set gls = "$&gain_l_vv"
-noise v(outh) vh dec 20 50 1g
+noise v(xh.n) vh dec 20 50 1g
 setplot noise2
 set onhs = "$&onoise_total"
-noise v(outl) vl dec 20 50 1g
+noise v(xl.n) vl dec 20 50 1g
 setplot noise4
 set onls = "$&onoise_total"
 setplot const

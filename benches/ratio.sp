@@ -5,7 +5,7 @@ Osavia ratio: stem-to-reference period ratio error and drive duty, stem from {rs
 .param rstem=10k
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}
-.param tmax={min(tper_s,tper_r)/400}
+.param tmax={min(min(tper_s,tper_r)/1600, 43.3n)}
 .include fixture.inc
 .include channels.inc
 .control

@@ -72,5 +72,8 @@ let vsph_static_v = $vsphs
 let vspl_static_v = $vspls
 print vsph_v vspl_v hyst_v vsph_static_v vspl_static_v
 print delay_up_60mv_ns delay_dn_60mv_ns delay_up_3mv_ns delay_dn_3mv_ns
+* upper switching point as a share of the supply (budget: at most 0.80, for the start-up time)
+let vsph_frac = vsph_v/vsup
+print vsph_frac
 .endc
 .end

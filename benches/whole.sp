@@ -6,7 +6,7 @@ Osavia whole circuit: stem then reference, count-ratio error from OSC edges
 .param rstem=47k
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}
-.param tmax={min(tper_s,tper_r)/400}
+.param tmax={min(min(tper_s,tper_r)/1600, 43.3n)}
 .include fixture.inc
 .include channels.inc
 .control

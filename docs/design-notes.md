@@ -26,6 +26,75 @@ schematic (first-cut transistors) unless a note says otherwise; each names the c
   crossing-to-drive delay is microseconds, which lengthens the short (10 kOhm) period far more than
   the reference's. Fix: the sized trigger (circuits/osavia_trig.spice), whose switches are short.
 
+- **A `>` inside `let` is a redirection in ngspice's control language.** The first duty measure,
+  `let drv_high = v(xdut.drv) > drvhalf`, wrote a file named drvhalf and averaged DRV itself: the
+  duty read 88% at tt while the waveform's own edges gave 49%. Fix: the comparison operator `gt`
+  (benches/channels.inc); the jitter deck's state checks use `lt` and `gt` too.
+- **Held .noise point on the wrong branch.** In benches/jitter.sp the op ran out of Newton
+  iterations (itl1 = 100), fell back to gmin and source stepping, which drop the nodesets, and the
+  instance held below VSPH sat low; the deck's own check printed its "Error:" line and voided the run.
+  Fix: `.options itl1=1000` and nodesets on the trigger's internal nodes as well as on its output.
+
+## Transient accuracy (review R6)
+
+The period must converge to 0.01% a period, shown once by halving the step. The first settings
+(reltol 1e-4, steps up to 1/400 of the shorter nominal period) did not: at 10 kOhm, ss_cold, the
+stem period moved 0.21% on halving (15.156 -> 15.188 us, ratio error 1.46 -> 1.65%), and at
+200 kOhm the reference period moved 0.13% (step 346 ns -> 35 ns). Cause: the trigger's passage
+through its fold lasts some tens of ns; a step of that size lets the crossing be found late or
+early. Runs of the same 10 kOhm ss_cold deck, by hand from signoff's run.sp, stem period in us:
+reltol 1e-4: 34.7 ns 15.156, 17.3 ns 15.188, 8.7 ns 15.199, 4.3 ns 15.210; reltol 1e-5: 34.7 ns
+15.196, 17.3 ns 15.201, 8.7 ns 15.2123, 4.3 ns 15.2130. Fix: reltol 1e-5 (benches/fixture.inc)
+and steps of at most 1/1600 of the shorter nominal period and 43.3 ns (ratio.sp, whole.sp).
+Recorded halving with the final decks (schematic, ss_cold):
+
+| stem | command (from the project's root) | step | Tstem (us) | Tref (us) | err_pct |
+|---|---|---|---|---|---|
+| 10 kOhm | `signoff sim signoff/osavia.toml ratio --corner ss_cold --samples 0 --at rstem=10e3` | 8.66 ns | 15.21225 | 149.4420 | 1.7937 |
+| 10 kOhm | the same with `--at tmax=4.33125e-9` | 4.33 ns | 15.21296 | 149.4454 | 1.7961 |
+| 200 kOhm | `signoff sim signoff/osavia.toml ratio --corner ss_cold --samples 0 --at rstem=200e3` | 43.3 ns | 298.2902 | 149.4141 | -0.1801 |
+| 200 kOhm | the same with `--at tmax=21.65e-9` | 21.65 ns | 298.3162 | 149.4125 | -0.1703 |
+
+Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, reference 0.0023%;
+200 kOhm: stem 0.0087%, reference 0.0011%), and the ratio error by at most 0.01 points.
+
+## osavia_trig
+
+- **First cut too slow: ratio_10k +9.2% at ss_cold.** The first cut (all devices W = 0.42 um,
+  L 0.84..4.76 um, 1.7 uA) met its thresholds, hysteresis and current, but from IN crossing its
+  static switching point to OUT at 50% took 200/330 ns at 60 mV/us (tt) and 490/880 ns at ss_cold
+  (`signoff sim signoff/osavia.toml trig --corner ss_cold`), against a budget of about 10 ns. In the
+  loop, `signoff sim signoff/osavia.toml ratio --corner ss_cold --samples 0` gave +9.19% at 10 kOhm
+  and -0.98% at 200 kOhm. Cause: slow passage through the fold of each switching point, which grows
+  as slew^-1/3 and as (C/gm)^2/3 of the regenerating node; with long devices gm there is small and
+  the core node carried the long feedback gates and the driver's input (about 50 fF). A first
+  sizing at W 0.5..2 um had been slower still (325/365 ns); doubling W changed little.
+  Fix (second cut): the reference paper's two output inverters inside osavia_trig take the load off
+  the core node N (which keeps the feedback gates, about 9 fF in all); lengths cut by four; a
+  low-threshold NMOS for M1..M3, so that the down-edge fold happens at a useful current. Delay
+  34/29 ns at tt and 107/61 ns at ss_cold (60 mV/us); ratio_10k within 1.8% at every corner. Cost:
+  mean current 7.1 uA at tt (plan 3 uA), which takes the 200 kOhm supply power over its 15 uW
+  stretch target.
+- **Feedback taken from the buffered output.** Driving M3/M6 from behind the inverters moved VSPH
+  to 1.25 V and made the ss_cold loop error worse (6.5% excess period at 10 kOhm): without
+  regeneration until N reaches the inverter's threshold, N slews only as gm * slew * t allows.
+  Fix: the feedback stays on the core node N.
+- **Standard-threshold M4 (to remove the contention at VSPH).** The up edge got slower (94 against
+  36 ns at tt) and VSPL fell to 0.37 V; the contention at the fold speeds the switch. Kept lvt.
+- **Mean current at ff_hot 3.91 uA with the first cut's compact sizes** (budget 3 uA). Lengths
+  x1.4 brought it to 2.66 uA; the second cut then traded current for speed (above).
+- **Jitter row missed, three recorded attempts.** The locked row asks period jitter <= 0.05% at
+  every corner, estimated from .noise of the trigger held 5 mV before each threshold and integrated
+  from 50 Hz to 1 GHz (architecture.md, "Jitter method"). First cut: 0.063% at tt (0.092% ss_cold,
+  0.060% ff_hot), output loaded by 30 fF. Second cut: 0.141% tt, 0.163% ss_cold, 0.152% ff_hot,
+  read at the core node N. Second cut with 20 fF more on N: 0.074% at tt, but ratio_10k +3.27% at
+  ss_cold. Analysis: the integrated noise at the held node is about kT/C of that node, and the gain
+  5 mV before the fold is only 1..5 V/V; 0.05% needs sigma <= about 0.12 mV per threshold, so
+  about 130 fF on the regenerating node at these gains, which is the slow first cut's load. Under
+  this estimate, speed (ratio_10k) and jitter trade directly through the core node's capacitance.
+  The row stays pending with its best figure (0.063% at tt, first cut; 0.141% with the design that
+  meets the ratio rows).
+
 ## osavia_hdr
 
 - **Discharge too slow.** The first cut, nfet_01v8 2/0.5, gave tau_dis = 2.00 us at tt, at the
