@@ -34,7 +34,8 @@
 *   trig, IN at static point to OUT at 50%, up/down, 60 mV/us: tt 34/29 ns, ss_cold 107/61 ns,
 *     ff_hot 21/28 ns (first cut: tt 200/330 ns, ss_cold 490/880 ns); 3 mV/us: tt 159/133 ns
 *   trigloop, mean current: tt 7.1 uA, ss_cold 4.1 uA, ff_hot 10.8 uA (first cut 1.7/-/2.7 uA)
-*   ratio.err_pct 10k/200k: tt +0.60/+0.20 %, ss_cold +1.41/+0.61 %, ff_hot +0.49/+0.26 %
+*   ratio.err_pct 10k/200k (signoff run signoff/osavia.toml, converged step): tt +0.86/-0.06 %,
+*     ss_cold +1.79/-0.18 %, ff_hot +0.72/-0.06 %
 *   jitter (noise at N over gain at N): tt 0.141 %, ss_cold 0.163 %, ff_hot 0.152 % (limit 0.05 %):
 *     kT/C of the small node N; 20 fF more on N gives 0.074 % at tt but ratio_10k +3.27 % at
 *     ss_cold: speed and this noise estimate trade through C_N.
