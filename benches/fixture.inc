@@ -11,7 +11,7 @@
 .param rref=100k c0=1n vlogic={vdd}
 .options reltol=1e-5
 * reltol 1e-5 with steps of at most 1/1600 of the shorter nominal period, and 43.3 ns, converge each period to
-* 0.01% (review R6: step-halving run in docs/design-notes.md).
+* 0.01% (review R6: step-halving run in doc/design-notes.md).
 
 Vsup  vsup 0 {vdd}
 Rsup  vsup vdda_r 1

@@ -13,9 +13,9 @@ and has not been made; such parts stand in signoff/pending.
 | R3 | bench jitter (sensitivity-weighted formula, .nodeset on the approach side, held level and gain printed, a wrong state voids the run); bench trig (VSPH, VSPL, hysteresis); project rows trig_hyst, trig_vsph, trig_vspl; locked row jitter at every corner; the model run moving VSPH by 1 mV | thresholds and hysteresis met at every corner (below); jitter row missed at every corner (0.141..0.163%, best of three recorded attempts 0.063% with a trigger too slow for ratio_10k), pending with its analysis; the model run is planned |
 | R4 | recorded run: ratio at 10 kOhm with 150 Ohm in series with STEM and REF | planned (with the corner work) |
 | R5 | recorded run: ratio at 10 and 100 kOhm with a 10 MHz clock-synchronous current through a package impedance; the macro's VDD is its own pin in every deck (benches/fixture.inc: the logic drivers sit on a separate rail VLOG) | planned (with the corner work) |
-| R6 | step-halving run below and in docs/design-notes.md; 2 settling and 8 measured periods per channel in benches/channels.inc; locked row ratio_mismatch | met: the halving run (docs/design-notes.md, "Transient accuracy") moves each period by at most 0.0087%; ratio_mismatch sigma 0.017% (30 samples, tt) |
+| R6 | step-halving run below and in doc/design-notes.md; 2 settling and 8 measured periods per channel in benches/channels.inc; locked row ratio_mismatch | met: the halving run (doc/design-notes.md, "Transient accuracy") moves each period by at most 0.0087%; ratio_mismatch sigma 0.017% (30 samples, tt) |
 | R7 | logic bench sweeping OSC 2..16 MHz, Rref shorted and open; recorded run with STEM tied to CT and to VSS at ss_cold and ff_hot | planned (sequencer; recorded run with the corner work) |
-| R8 | logic bench cases: open stem, open Rref, 1.3 MOhm, reset mid-count then start, one-cycle start | planned (sequencer); rules in docs/sequencer.md |
+| R8 | logic bench cases: open stem, open Rref, 1.3 MOhm, reset mid-count then start, one-cycle start | planned (sequencer); rules in doc/sequencer.md |
 | R9 | recorded run: whole bench or model with a 10 mV step between the windows; model sweep of supply sensitivity; the trigger's input PMOS is low-threshold (circuits/osavia_trig.spice) | planned (model and corner work) |
 | R10 | recorded run: ratio at 10 and 200 kOhm with 30 pF more on STEM | planned (with the corner work) |
 | R11 | benches power.sp and idle.sp read osavia_afe's VDD alone through a 0 V ammeter; EN and SEL buffers and the OSC flip-flop are on the logic rail; flow power figure in the datasheet | decks done; flow figure planned (sequencer) |
@@ -61,7 +61,7 @@ Commands: `signoff sim signoff/osavia.toml sw --corner ss_cold`, `... sw --corne
 | delay up/down at 60 mV/us (ns) | 34/29 | 107/61 | 21/28 | about 10 (trig + drv <= 20): missed |
 
 Commands: `signoff sim signoff/osavia.toml trig --corner tt` (and ss_cold, ff_hot). The jitter row's
-figures are in the results table of README.md and in docs/design-notes.md ("Jitter row missed").
+figures are in the results table of README.md and in doc/design-notes.md ("Jitter row missed").
 
 ## Second review of the plan
 
@@ -73,7 +73,7 @@ arithmetic, and kept as a row or a rule.
    give a reference period of 0.75..1.47 of nominal at nominal C0, and with C0 at +-5% about
    0.71..1.80, so the plan's 0.8..1.25 window rejects parts whose analog rows pass. The sequencer is
    not built yet: the rule (reference limits 0.65..1.85 of the nominal 88,700 counts, and
-   err_range = 0 for a good reading at each corner's thresholds) is in docs/sequencer.md, and the
+   err_range = 0 for a good reading at each corner's thresholds) is in doc/sequencer.md, and the
    case is on signoff/pending under sequencer_bench. For scale, this schematic's reference periods
    are 1.023 of the nominal 138.6 us at tt, 1.078 at ss_cold and 0.903 at ff_hot (benches/ratio.sp at
    10 kOhm in `signoff run signoff/osavia.toml`), inside either window at nominal C0.
@@ -89,4 +89,4 @@ arithmetic, and kept as a row or a rule.
    reference window is 88,700 clk, so every default reading would end with err_timeout. The
    sequencer is not built yet: the rule (skip states 2^15, counting windows their own 2^19 clk) and
    its test (default mode at 200 kOhm with the slowest allowed thresholds) are in
-   docs/sequencer.md, and the case is on signoff/pending under sequencer_bench.
+   doc/sequencer.md, and the case is on signoff/pending under sequencer_bench.
