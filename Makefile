@@ -4,27 +4,39 @@
 #   make check   builds what there is from source, runs `signoff run` whole on each configuration
 #                in signoff/, prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 #   make sim BENCH=name CORNER=tt    one bench at one corner, while designing
+#   make layout  draws osavia_afe into build/osavia_afe.gds (Magic, from layout/osavia_afe.tcl)
+#   make jitter-tran, make recorded   the recorded runs outside CI (doc/design_review.rst)
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools
+.PHONY: run check build sim tools layout jitter-tran recorded
 
 tools:
-	@for t in signoff ngspice; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
-# Nothing is compiled yet: the circuits are SPICE netlists that the benches read as they are.
+# The circuits are SPICE netlists that the benches read as they are; the layout is drawn here.
 # The Verilog-A model and the sequencer will be built here when they exist (signoff/pending).
-build: tools
-	@echo "build: no compiled part yet (circuits are SPICE netlists, read as they are)"
+build: tools layout
 
-run: tools
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SRC := $(wildcard layout/*.tcl)
+
+layout: build/osavia_afe.gds
+
+build/osavia_afe.gds: $(LAYOUT_SRC)
+	@mkdir -p build
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/osavia_afe.tcl > osavia_afe.magic.log 2>&1 \
+	  || { tail -n 30 osavia_afe.magic.log >&2; rm -f osavia_afe.gds; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+run: build
 	signoff sim signoff/osavia.toml whole --corner tt
 
-sim: tools
+sim: build
 	signoff sim signoff/osavia.toml $(BENCH) --corner $(CORNER)
 
 check: build

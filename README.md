@@ -103,6 +103,6 @@ signoff/pending), ngspice, make, and the SKY130 kit (sky130A) under `PDK_ROOT`.
   channels.inc measures both channels' periods and duty.
 - signoff/: osavia.limits.toml (a byte-equal copy of the locked limits), osavia.toml (cells, benches,
   the project's own rows), pending (every open row and every part not built yet, printed by CI).
-- doc/review.md: the design review's findings, each with the bench, row or run that shows it.
+- doc/design_review.rst: the design review's findings, each with its severity, fix and the bench, row or run that covers it.
 - doc/design-notes.md: each design failure met, with its cause and fix.
 - doc/sequencer.md: the sequencer's description (not built yet).

@@ -85,7 +85,7 @@ Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, referenc
   x1.4 brought it to 2.66 uA; the second cut then traded current for speed (above).
 - **Jitter row missed, three recorded attempts.** The locked row asks period jitter <= 0.05% at
   every corner, estimated from .noise of the trigger held 5 mV before each threshold and integrated
-  from 50 Hz to 1 GHz (architecture.md, "Jitter method"). First cut: 0.063% at tt (0.092% ss_cold,
+  from 50 Hz to 1 GHz (the first jitter method, since replaced: see "Jitter method" below). First cut: 0.063% at tt (0.092% ss_cold,
   0.060% ff_hot), output loaded by 30 fF. Second cut: 0.141% tt, 0.163% ss_cold, 0.152% ff_hot,
   read at the core node N. Second cut with 20 fF more on N: 0.074% at tt, but ratio_10k +3.27% at
   ss_cold. Analysis: the integrated noise at the held node is about kT/C of that node, and the gain
