@@ -1,0 +1,377 @@
+# osavia_afe: the analog top drawn flat from the kit's device generators
+# Run from build/: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../layout/osavia_afe.tcl
+
+# fingers of each of the trigger's M1..M6
+set k 1
+# label of the trigger's core node, so that the extraction names it as the schematic's xtrig/N
+set nlabel xtrig_n
+set here [file dirname [file normalize [info script]]]
+set top osavia_afe_h
+
+# grid and boxes (um)
+proc g {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# device geometry from the generator's saved cell
+proc magread {file} {
+    set geom [dict create sd {} gt {} gb {} diff {}]
+    set f [open $file]
+    set sect ""
+    set dx1 1e9; set dy1 1e9; set dx2 -1e9; set dy2 -1e9
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> sect]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
+        set r [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        switch -- $sect {
+            ndiffc - pdiffc { dict lappend geom sd $r }
+            polycont {
+                if {$b > 0} {dict lappend geom gt $r} else {dict lappend geom gb $r}
+            }
+            ndiff - pdiff {
+                set dx1 [expr {min($dx1, $a * 0.005)}]; set dy1 [expr {min($dy1, $b * 0.005)}]
+                set dx2 [expr {max($dx2, $c * 0.005)}]; set dy2 [expr {max($dy2, $d * 0.005)}]
+            }
+        }
+    }
+    close $f
+    dict set geom diff [list $dx1 $dy1 $dx2 $dy2]
+    foreach k {sd gt gb} {dict set geom $k [lsort -real -index 0 [dict get $geom $k]]}
+    return $geom
+}
+
+proc devcell {type params} {
+    global devcells top
+    set key "$type $params"
+    if {![info exists devcells($key)]} {
+        set cell [magic::gencell_makecell sky130::$type {*}$params guard 0]
+        load $cell
+        save $cell
+        set devcells($key) [list $cell [magread $cell.mag]]
+        load $top
+    }
+    return $devcells($key)
+}
+
+proc shift {rects dx dy} {
+    lmap r $rects {lassign $r a b c d; list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]}
+}
+
+# place a device centred at x y; return its strips, gate pads and diffusion in parent um
+proc dev {x y type args} {
+    lassign [devcell $type $args] cell geom
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
+    set out [dict create]
+    foreach k {sd gt gb} {dict set out $k [shift [dict get $geom $k] $x $y]}
+    dict set out diff [lindex [shift [list [dict get $geom diff]] $x $y] 0]
+    return $out
+}
+
+# size of a device before placing it
+proc devsize {type args} {
+    lassign [devcell $type $args] cell geom
+    return [dict get $geom diff]
+}
+
+proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
+proc cy {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
+
+# via1 on a source/drain strip between y1 and y2, strip widened for the via
+proc sdvia {r y1 y2} {
+    set x [cx $r]
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.04}] [expr {$x + 0.13}] [expr {$y2 + 0.04}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# metal1 strap over a row of gate pads, grown outward by ext (sign gives the side)
+proc padstrap {pads x2 ext} {
+    set x1 [expr {[lindex $pads 0 0] - 0.06}]
+    set y1 [expr {[lindex $pads 0 1] - 0.03}]
+    set y2 [expr {[lindex $pads 0 3] + 0.03}]
+    if {$ext > 0} {set y2 [expr {$y2 + $ext}]} else {set y1 [expr {$y1 + $ext}]}
+    if {$x2 eq ""} {set x2 [expr {[lindex $pads end 2] + 0.06}]}
+    rect metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# tap rows: diffusion, contacts, local interconnect and metal1, 0.41 um high
+proc taprow {kind x1 y1 x2} {
+    set y2 [expr {$y1 + 0.41}]
+    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# inverter of two single fingers, PMOS above NMOS, gate pads facing each other;
+# sources run out to the rails at yp2 (above) and yn2 (below); returns gate and output x
+proc inv {x yp yn ptype pargs ntype nargs yp2 yn2} {
+    set p [dev $x $yp $ptype {*}$pargs nf 1 topc 0 botc 1]
+    set n [dev $x $yn $ntype {*}$nargs nf 1 topc 1 botc 0]
+    set pg [lindex [dict get $p gb] 0]
+    set ng [lindex [dict get $n gt] 0]
+    set gx [cx $pg]
+    rect metal1 [expr {$gx - 0.145}] [expr {[lindex $ng 1] - 0.03}] [expr {$gx + 0.145}] [expr {[lindex $pg 3] + 0.03}]
+    lassign [dict get $p sd] ps0 ps1
+    lassign [dict get $n sd] ns0 ns1
+    rect metal1 [expr {[cx $ps0] - 0.115}] [expr {[lindex $ps0 1] - 0.06}] [expr {[cx $ps0] + 0.115}] $yp2
+    rect metal1 [expr {[cx $ns0] - 0.115}] $yn2 [expr {[cx $ns0] + 0.115}] [expr {[lindex $ns0 3] + 0.06}]
+    set ox [expr {max([cx $ps1], [cx $ns1]) + 0.47}]
+    set pj [expr {[lindex $ps1 1] - 0.06}]
+    set nj [expr {[lindex $ns1 3] + 0.06}]
+    rect metal1 [expr {[cx $ps1] - 0.115}] $pj [expr {$ox + 0.13}] [expr {$pj + 0.26}]
+    rect metal1 [expr {[cx $ns1] - 0.115}] [expr {$nj - 0.26}] [expr {$ox + 0.13}] $nj
+    rect metal1 [expr {$ox - 0.13}] [expr {$nj - 0.26}] [expr {$ox + 0.13}] [expr {$pj + 0.26}]
+    return [dict create gx $gx ox $ox ylo $nj yhi $pj]
+}
+
+# metal1 to metal2 landing, centred
+proc v12 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal2 to metal3 landing, centred
+proc v23 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal3 to metal4 landing, centred
+proc v34 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 to metal3 at a point
+proc stack12 {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+source [file join $here osavia_swdrv.tcl]
+source [file join $here osavia_trig.tcl]
+
+# label a port or an inner net on metal
+proc pin {name layer x1 y1 x2 y2 {idx 0} {use ""}} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    if {$idx > 0} {
+        port make $idx
+        if {$use ne ""} {port use $use}
+    }
+}
+
+# metal1 up to metal4 at a point
+proc stack14 {x y} {
+    stack12 $x $y
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc afe {k} {
+    set W 92.5
+    set vss {0.5 5.0}
+    set vddi [list [expr {$W - 5.5}] [expr {$W - 0.5}]]
+    set nf sky130_fd_pr__nfet_01v8
+    set ph sky130_fd_pr__pfet_01v8_hvt
+
+    # decoupling: MOS capacitor rows on VDDI, gates up, strips down to each row's tap
+    set cargs {w 20 l 10 nf 8 topc 1 botc 0}
+    set cpitch 22.6
+    set xcap [expr {$W / 2.0}]
+    for {set r 0} {$r < 8} {incr r} {
+        set yc [expr {1.2 + 11.0 + $r * $cpitch}]
+        set c [dev $xcap $yc $nf {*}$cargs]
+        set cd [dict get $c diff]
+        set yr [expr {[lindex $cd 1] - 1.0}]
+        taprow p [expr {[lindex $cd 0] - 1.0}] $yr [expr {[lindex $cd 2] + 1.0}]
+        foreach s [dict get $c sd] {
+            rect metal1 [expr {[cx $s] - 0.115}] $yr [expr {[cx $s] + 0.115}] [lindex $s 3]
+        }
+        set t [padstrap [dict get $c gt] [expr {$W - 2.5}] 0.2]
+        stack14 [expr {$W - 3.0}] [cy $t]
+        stack14 3.0 [expr {$yr + 0.205}]
+        rect metal1 2.7 $yr [lindex $cd 0] [expr {$yr + 0.41}]
+    }
+    set ytop [expr {1.2 + 8 * $cpitch}]
+
+    # switch pair, select buffer, driver
+    set x0 9.0
+    set sw [switchpair $x0 $ytop]
+    dict with sw {}
+    set sb [selbuf $x0 $yN $yP]
+    set xc [expr {($xL + $xR) / 2.0}]
+    set dr [driver $xc $yP [list $xL [expr {$yP + 4.6}]]]
+    set yDN [dict get $dr yDN]
+    stack14 [expr {$x0 - 8.0}] [expr {$yN - 4.8}]
+    stack14 [expr {$W - 3.0}] [expr {$yP + 4.8}]
+    rect metal1 [expr {$dR + 0.2}] [expr {$yP + 4.6}] [expr {$W - 2.7}] [expr {$yP + 5.01}]
+
+    # STEM and REF out to the edges
+    rect metal3 0 [expr {$yN + 4.6}] $xL [expr {$yP - 0.4}]
+    rect metal3 $xR [expr {$yN + 0.4}] $W [expr {$yN + 4.2}]
+
+    # driver supplies to the trunks
+    lassign [dict get $dr vddi] a b c d
+    rect metal3 $a $b [expr {$W - 0.5}] [expr {$b + 4.0}]
+    rect via3 [expr {[lindex $vddi 0] + 0.1}] [expr {$b + 0.1}] [expr {[lindex $vddi 1] - 0.1}] [expr {$b + 3.9}]
+    lassign [dict get $dr vss] a b c d
+    rect metal3 0.5 $b $c [expr {$b + 4.0}]
+    rect via3 [expr {[lindex $vss 0] + 0.1}] [expr {$b + 0.1}] [expr {[lindex $vss 1] - 0.1}] [expr {$b + 3.9}]
+    set tp [dict get $dr ptap]
+    rect metal1 2.7 $tp [dict get $dr tl] [expr {$tp + 0.41}]
+    stack14 3.0 [expr {$tp + 0.205}]
+
+    # trigger above the driver
+    set x0t 2.5
+    set y0t [expr {$yDN + 3.91 + 1.2 + 1.38}]
+    set tr [trigger $x0t $y0t $k]
+    set xt [dict get $tr xend]
+    set yv [dict get $tr vddi]
+    set ys [dict get $tr vss]
+    taprow n $xt [expr {$yv - 0.21}] [expr {$W - 2.7}]
+    rect nwell [expr {$xt - 0.5}] [expr {$yv - 0.6}] [expr {$W - 2.3}] [expr {$yv + 0.6}]
+    stack14 [expr {$W - 3.0}] $yv
+    taprow p $xt [expr {$ys - 0.2}] [expr {$W - 2.7}]
+    stack14 3.0 $ys
+
+    # TRIG down to the driver's input, in metal4 beside the DRV plate
+    lassign [dict get $tr out] xo yo1 yo2
+    lassign [dict get $dr trig] gx gy
+    stack12 $gx $gy
+    set gx4 [expr {$gx - 1.0}]
+    rect metal3 [expr {$gx4 - 0.25}] [expr {$gy - 0.25}] [expr {$gx + 0.25}] [expr {$gy + 0.25}]
+    v34 $gx4 $gy
+    rect metal4 [expr {$gx4 - 0.25}] [expr {$gy - 0.25}] [expr {$gx4 + 0.25}] [expr {$yo1 + 0.5}]
+    rect metal4 [expr {min($gx4, $xo) - 0.25}] [expr {$yo1 + 0.0}] [expr {max($gx4, $xo) + 0.25}] [expr {$yo1 + 0.5}]
+    v34 $xo [expr {$yo1 + 0.25}]
+
+    # header band: VDD well with the header's two halves and the two small PMOS
+    set yn [expr {[dict get $tr ytop] + 2.2}]
+    set yH1 [expr {$yn + 6.2}]
+    set yH2 [expr {$yH1 + 7.2}]
+    set yt [expr {$yH2 + 4.0}]
+    set hx [expr {9.0 + 20.1}]
+    set hargs {w 5 l 0.5 nf 50 topc 1 botc 0}
+    set enbx [expr {$hx + 21.0}]
+    foreach yh [list $yH1 $yH2] {
+        set h [dev $hx $yh $ph {*}$hargs]
+        set hs [dict get $h sd]
+        set k2 0
+        foreach r $hs {
+            if {$k2 % 2} {sdvia $r [expr {$yh - 2.3}] [expr {$yh - 0.3}]} else {sdvia $r [expr {$yh + 0.3}] [expr {$yh + 2.3}]}
+            incr k2
+        }
+        set hl [expr {[cx [lindex $hs 0]] - 0.18}]
+        set hr [expr {[cx [lindex $hs end]] + 0.18}]
+        rect metal2 $hl [expr {$yh + 0.2}] $hr [expr {$yh + 2.4}]
+        rect metal2 $hl [expr {$yh - 2.4}] $hr [expr {$yh - 0.2}]
+        rect metal3 $hl [expr {$yh + 0.2}] $hr [expr {$yh + 2.4}]
+        rect metal3 $hl [expr {$yh - 2.4}] [expr {$W - 0.5}] [expr {$yh - 0.2}]
+        rect via2 [expr {$hl + 0.1}] [expr {$yh + 0.3}] [expr {$hr - 0.1}] [expr {$yh + 2.3}]
+        rect via2 [expr {$hl + 0.1}] [expr {$yh - 2.3}] [expr {$hr - 0.1}] [expr {$yh - 0.3}]
+        rect via3 [expr {$hl + 0.1}] [expr {$yh + 0.3}] [expr {$hr - 0.1}] [expr {$yh + 2.3}]
+        rect via3 [expr {[lindex $vddi 0] + 0.1}] [expr {$yh - 2.3}] [expr {[lindex $vddi 1] - 0.1}] [expr {$yh - 0.3}]
+        set t [padstrap [dict get $h gt] [expr {$enbx + 0.2}] 0.1]
+        v12 $enbx [cy $t]
+    }
+    rect metal4 $hl [expr {$yH1 + 0.2}] $hr [expr {$yt + 0.5}]
+    foreach x [list [expr {$hl + 1.0}] [expr {$hr - 1.0}]] {stack14 $x [expr {$yt + 0.205}]}
+    set yenb [expr {$yH1 + 3.65}]
+    rect metal2 [expr {$enbx - 0.18}] [expr {$yH1 + 2.4}] [expr {$enbx + 0.18}] [expr {$yH2 + 3.2}]
+
+    # EN inverter and OSC buffer on VDD
+    set en [inv [expr {$enbx + 3.0}] $yH1 $yn $ph {w 1 l 1} $nf {w 0.42 l 6} [expr {$yt + 0.2}] $ys]
+    set bf [inv [expr {$enbx + 12.0}] $yH1 $yn $ph {w 2 l 0.15} $nf {w 1 l 0.15} [expr {$yt + 0.2}] $ys]
+    set eo [dict get $en ox]
+    v12 $eo [expr {$yH1 - 1.8}]
+    rect metal2 [expr {$eo - 0.18}] [expr {$yH1 - 1.8}] [expr {$eo + 0.18}] [expr {$yenb + 0.15}]
+    rect metal2 2.0 [expr {$yenb - 0.15}] [dict get $en ox] [expr {$yenb + 0.15}]
+    taprow n [expr {$hl - 0.5}] $yt [expr {[dict get $bf ox] + 1.0}]
+    rect nwell [expr {$hl - 1.0}] [expr {$yn + 2.0}] [expr {[dict get $bf ox] + 1.5}] [expr {$yt + 0.8}]
+
+    # CT discharge switch, CT to the trigger input
+    set ds [dev 4.5 $yn $nf w 3 l 0.5 nf 2 topc 1 botc 0]
+    lassign [dict get $ds sd] d0 d1 d2
+    foreach s [list $d0 $d2] {
+        rect metal1 [expr {[cx $s] - 0.115}] $ys [expr {[cx $s] + 0.115}] [lindex $s 3]
+    }
+    set t [padstrap [dict get $ds gt] "" 0.2]
+    rect metal1 [expr {[cx $d1] - 0.15}] [lindex $t 1] [expr {[cx $d1] + 0.15}] [expr {$yenb + 0.18}]
+    v12 [cx $d1] $yenb
+    sdvia $d1 [expr {[cy $d1] - 0.5}] [expr {[cy $d1] + 0.5}]
+    lassign [dict get $tr in] xi yi
+    set xct 1.6
+    rect metal2 [expr {$xct - 0.2}] [expr {$yi - 0.2}] [expr {$xi + 0.4}] [expr {$yi + 0.2}]
+    rect metal2 [expr {$xct - 0.2}] [expr {$yi - 0.2}] [expr {$xct + 0.2}] [expr {[cy $d1] + 0.55}]
+    rect metal2 [expr {$xct - 0.2}] [expr {[cy $d1] - 0.55}] [expr {[cx $d1] + 0.18}] [expr {[cy $d1] + 0.55}]
+    v12 [expr {$xi + 0.2}] $yi
+
+    # MID up to the OSC buffer
+    lassign [dict get $dr mid] mx my
+    set xm [expr {[dict get $bf gx] - 2.0}]
+    rect metal2 $mx [expr {$my - 0.15}] [expr {$xm + 0.16}] [expr {$my + 0.15}]
+    set ym [expr {$yn + 3.0}]
+    rect metal2 [expr {$xm - 0.16}] [expr {$my - 0.15}] [expr {$xm + 0.16}] [expr {$ym + 0.15}]
+    rect metal2 [expr {$xm - 0.16}] [expr {$ym - 0.15}] [dict get $bf gx] [expr {$ym + 0.15}]
+    v12 [dict get $bf gx] $ym
+
+    # trunks
+    set yend [expr {$yt + 0.5}]
+    rect metal4 [lindex $vss 0] 0.5 [lindex $vss 1] $yend
+    rect metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] [expr {$yH2 - 0.2}]
+
+    # ports, in the schematic's order, and probed inner nets
+    set pins {}
+    lappend pins [list VDD metal4 $hl [expr {$yt - 0.5}] $hr [expr {$yt + 0.5}] 1 power]
+    lappend pins [list VSS metal4 [lindex $vss 0] 0.5 [lindex $vss 1] 5.0 2 ground]
+    set ex [dict get $en gx]
+    lappend pins [list EN metal1 [expr {$ex - 0.145}] [expr {$yn + 2.5}] [expr {$ex + 0.145}] [expr {$yn + 3.0}] 3 signal]
+    lassign [dict get $sb sel] sx sy
+    lappend pins [list SEL metal1 $sx [expr {$sy - 0.15}] [expr {$sx + 0.5}] [expr {$sy + 0.15}] 4 signal]
+    lappend pins [list CT metal2 [expr {$xct - 0.2}] $yi [expr {$xct + 0.2}] [expr {$yi + 1.0}] 5 signal]
+    lappend pins [list STEM metal3 0 [expr {$yN + 4.6}] 1.0 [expr {$yP - 0.4}] 6 signal]
+    lappend pins [list REF metal3 [expr {$W - 1.0}] [expr {$yN + 0.4}] $W [expr {$yN + 4.2}] 7 signal]
+    set ox [dict get $bf ox]
+    lappend pins [list OSC metal1 [expr {$ox - 0.13}] [expr {$yn + 2.5}] [expr {$ox + 0.13}] [expr {$yn + 3.0}] 8 signal]
+    lappend pins [list DRV metal4 $xL [expr {$yN - 4.6}] [expr {$xL + 2.0}] [expr {$yN - 2.6}]]
+    lappend pins [list VDDI metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] 5.0]
+    lassign [dict get $tr n] nx ny
+    lappend pins [list $::nlabel metal2 [expr {$nx - 0.16}] [expr {$ny - 0.16}] [expr {$nx + 0.16}] [expr {$ny + 0.16}]]
+    return [list $W $yend $pins]
+}
+
+# draw, flatten, label, write
+if {[catch {
+    foreach f [list $top.mag osavia_afe.mag] {file delete -force $f}
+    load $top
+    lassign [afe $k] width height pins
+    flatten osavia_afe
+    load osavia_afe
+    cellname delete $top
+    foreach p $pins {pin {*}$p}
+    select top cell
+    puts "osavia_afe: [g $width] um x [g $height] um"
+    save osavia_afe
+    gds write osavia_afe.gds
+} err]} {
+    puts stderr "osavia_afe.tcl: $err"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

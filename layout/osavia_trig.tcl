@@ -1,0 +1,160 @@
+# osavia_trig: Dokic trigger, k single fingers for each of M1..M6, drawn by proc trigger
+proc trigger {x0 y0 k} {
+    # PMOS row below (pads up, strips down), NMOS row above (pads down, strips up)
+    set yP [expr {$y0 + 4.6}]
+    set yN [expr {$yP + 3.6}]
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set nsvt sky130_fd_pr__nfet_01v8
+    set psvt sky130_fd_pr__pfet_01v8
+
+    # columns: NMOS group, PMOS group, gate net, NMOS left/right nets, PMOS left/right nets
+    set cols [list \
+        [list $nlvt {w 0.42 l 1.2} $k  $plvt {w 0.42 l 0.71} $k  IN  VSS X    VDDI Y] \
+        [list $nlvt {w 0.42 l 0.35} $k $plvt {w 0.42 l 0.35} $k  IN  X   N    Y    N] \
+        [list $nlvt {w 0.42 l 0.72} $k $plvt {w 0.42 l 0.35} $k  N   X   VDDI Y    VSS] \
+        [list $nsvt {w 0.42 l 0.15} 1  $psvt {w 0.84 l 0.15} 1   N   VSS P    VDDI P] \
+        [list $nsvt {w 1 l 0.15} 1     $psvt {w 2.5 l 0.15} 1    P   VSS OUT  VDDI OUT]]
+
+    # line levels: NMOS lines above the row, PMOS lines below it (m2); rails in m1
+    set lev [dict create N 1 P 2 X 3 Y 3 VDDI 4 VSS 4 OUT 5]
+    set pitch 0.62
+    set x [expr {$x0 + 0.6}]
+    set spans [dict create]
+    set straps {}
+    set ci 0
+    foreach c $cols {
+        lassign $c nt na nk pt pa pk gate nl nr pl pr
+        set xstart $x
+        set nw [lindex [devsize $nt {*}$na nf 1 topc 0 botc 1] 2]
+        set pw [lindex [devsize $pt {*}$pa nf 1 topc 1 botc 0] 2]
+        set ngate {}; set pgate {}
+        set xn $x
+        for {set i 0} {$i < $nk} {incr i} {
+            set xn [expr {$xn + $nw}]
+            set d [dev $xn $yN $nt {*}$na nf 1 topc 0 botc 1]
+            lappend ngate [lindex [dict get $d gb] 0]
+            foreach s [dict get $d sd] net [list $nl $nr] {
+                set lv [dict get $lev $net]
+                if {$net eq "VSS"} {set lv 6}
+                trigstrip $s up [expr {$yN + 2.05 + $lv * $pitch}] $net $lv spans
+            }
+            set xn [expr {$xn + $nw + 0.55}]
+        }
+        set xp $x
+        for {set i 0} {$i < $pk} {incr i} {
+            set xp [expr {$xp + $pw}]
+            set d [dev $xp $yP $pt {*}$pa nf 1 topc 1 botc 0]
+            lappend pgate [lindex [dict get $d gt] 0]
+            foreach s [dict get $d sd] net [list $pl $pr] {
+                set lv [dict get $lev $net]
+                if {$net eq "VDDI"} {set lv 6}
+                trigstrip $s dn [expr {$yP - 2.05 - $lv * $pitch}] $net $lv spans
+            }
+            set xp [expr {$xp + $pw + 0.55}]
+        }
+        set x [expr {max($xn, $xp) + 0.35}]
+
+        # gate straps facing the middle, joined across
+        set nb [padstrap $ngate "" 0.0]
+        set pb [padstrap $pgate "" 0.0]
+        set j1 [expr {max([lindex $nb 0], [lindex $pb 0])}]
+        rect metal1 $j1 [lindex $pb 1] [expr {$j1 + 0.29}] [lindex $nb 3]
+        lappend straps [list $gate $j1 [lindex $pb 3] [lindex $nb 1] $xstart $x]
+        incr ci
+    }
+    set xend $x
+
+    # lines of the strips; N and P reach their verticals at the next column's edge
+    set xn [expr {[lindex $straps 2 4] - 0.2}]
+    set xp [expr {[lindex $straps 4 4] - 0.2}]
+    foreach key [dict keys $spans] {
+        lassign $key dir net
+        lassign [dict get $spans $key] a b yl
+        if {($dir eq "up" && $net eq "VSS") || ($dir eq "dn" && $net eq "VDDI")} continue
+        set b2 $b
+        if {$net in {VDDI VSS OUT}} {set b2 [expr {$xend + 3.5}]}
+        if {$net eq "N"} {set b2 $xn}
+        if {$net eq "P"} {set b2 $xp}
+        rect metal2 [expr {$a - 0.2}] [expr {$yl - 0.16}] [expr {$b2 + 0.2}] [expr {$yl + 0.16}]
+        dict set spans $key [list $a $b $yl]
+    }
+
+    # rails, taps and well
+    set yvss [expr {$yN + 2.05 + 6 * $pitch}]
+    set yvddi [expr {$yP - 2.05 - 6 * $pitch}]
+    taprow p $x0 [expr {$yvss - 0.2}] [expr {$xend + 4.5}]
+    taprow n $x0 [expr {$yvddi - 0.21}] [expr {$xend + 4.5}]
+    rect nwell [expr {$x0 - 0.4}] [expr {$yvddi - 0.6}] [expr {$xend + 4.9}] [expr {$yP + 2.2}]
+
+    # input: both input columns joined across the middle
+    set ymid [expr {($yP + $yN) / 2.0}]
+    set c1 [lindex $straps 0 1]
+    set c2 [lindex $straps 1 1]
+    rect metal1 $x0 [expr {$ymid - 0.15}] [expr {$c2 + 0.29}] [expr {$ymid + 0.15}]
+
+    # core node N: both sides down to the middle, on to the feedback gates
+    set ytop [lindex [dict get $spans "up N"] 2]
+    set ybot [lindex [dict get $spans "dn N"] 2]
+    rect metal2 [expr {$xn - 0.16}] [expr {$ybot - 0.16}] [expr {$xn + 0.16}] [expr {$ytop + 0.16}]
+    set yn1 [expr {$ymid - 0.65}]
+    set gN1 [lindex $straps 2 1]
+    set gN2 [lindex $straps 3 1]
+    rect metal2 [expr {$xn - 0.16}] [expr {$yn1 - 0.16}] [expr {$gN2 + 0.29}] [expr {$yn1 + 0.16}]
+    foreach gx [list $gN1 $gN2] {
+        rect via1 [expr {$gx + 0.015}] [expr {$yn1 - 0.13}] [expr {$gx + 0.275}] [expr {$yn1 + 0.13}]
+    }
+
+    # P: both sides to the middle, on to the output inverter's gates
+    set ytop [lindex [dict get $spans "up P"] 2]
+    set ybot [lindex [dict get $spans "dn P"] 2]
+    rect metal2 [expr {$xp - 0.16}] [expr {$ybot - 0.16}] [expr {$xp + 0.16}] [expr {$ytop + 0.16}]
+    set yp1 [expr {$ymid + 0.65}]
+    set gP [lindex $straps 4 1]
+    rect metal2 [expr {$xp - 0.16}] [expr {$yp1 - 0.16}] [expr {$gP + 0.29}] [expr {$yp1 + 0.16}]
+    rect via1 [expr {$gP + 0.015}] [expr {$yp1 - 0.13}] [expr {$gP + 0.275}] [expr {$yp1 + 0.13}]
+
+    # ends: output, supply lines to their rails
+    set xo [expr {$xend + 0.6}]
+    set yo1 [lindex [dict get $spans "dn OUT"] 2]
+    set yo2 [lindex [dict get $spans "up OUT"] 2]
+    rect metal3 [expr {$xo - 0.2}] [expr {$yo1 - 0.2}] [expr {$xo + 0.2}] [expr {$yo2 + 0.2}]
+    foreach y [list $yo1 $yo2] {
+        rect via2 [expr {$xo - 0.14}] [expr {$y - 0.14}] [expr {$xo + 0.14}] [expr {$y + 0.14}]
+    }
+    set xv [expr {$xend + 1.8}]
+    set yv [lindex [dict get $spans "up VDDI"] 2]
+    rect metal3 [expr {$xv - 0.2}] [expr {$yvddi - 0.25}] [expr {$xv + 0.2}] [expr {$yv + 0.2}]
+    rect via2 [expr {$xv - 0.14}] [expr {$yv - 0.14}] [expr {$xv + 0.14}] [expr {$yv + 0.14}]
+    stack12 $xv $yvddi
+    set xs [expr {$xend + 3.0}]
+    set ys [lindex [dict get $spans "dn VSS"] 2]
+    rect metal3 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$yvss + 0.25}]
+    rect via2 [expr {$xs - 0.14}] [expr {$ys - 0.14}] [expr {$xs + 0.14}] [expr {$ys + 0.14}]
+    stack12 $xs $yvss
+
+    return [dict create in [list $x0 $ymid] out [list $xo $yo1 $yo2] n [list $xn $yn1] \
+        vddi $yvddi vss $yvss xend [expr {$xend + 4.5}] ytop [expr {$yvss + 0.21}] ybot [expr {$yvddi - 0.21}]]
+}
+
+
+# a strip extended to its line level; rails (level 6) stay metal1
+proc trigstrip {s dir yl net lv spansvar} {
+    upvar $spansvar spans
+    set xc [cx $s]
+    if {$dir eq "up"} {
+        rect metal1 [expr {$xc - 0.13}] [lindex $s 1] [expr {$xc + 0.13}] [expr {$yl + 0.2}]
+    } else {
+        rect metal1 [expr {$xc - 0.13}] [expr {$yl - 0.2}] [expr {$xc + 0.13}] [lindex $s 3]
+    }
+    if {$lv < 6} {
+        rect via1 [expr {$xc - 0.13}] [expr {$yl - 0.13}] [expr {$xc + 0.13}] [expr {$yl + 0.13}]
+    }
+    set key "$dir $net"
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b y
+        dict set spans $key [list [expr {min($a, $xc)}] [expr {max($b, $xc)}] $yl]
+    } else {
+        dict set spans $key [list $xc $xc $yl]
+    }
+}
