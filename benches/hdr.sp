@@ -63,6 +63,20 @@ Vdd6 vdd6 0 {vdd}
 X6 en6 vdd6 vddi6 ct6 0 osavia_hdr
 C6 ct6 0 {c0}
 
+* wiring of the drawn macro on ENB and VDDI of each copy (extracted, capacitance only)
+Cw_enb1 x1.enb 0 82f
+Cw_vddi1 vddi1 0 0.89p
+Cw_enb2 x2.enb 0 82f
+Cw_vddi2 vddi2 0 0.89p
+Cw_enb3 x3.enb 0 82f
+Cw_vddi3 vddi3 0 0.89p
+Cw_enb4 x4.enb 0 82f
+Cw_vddi4 vddi4 0 0.89p
+Cw_enb5 x5.enb 0 82f
+Cw_vddi5 vddi5 0 0.89p
+Cw_enb6 x6.enb 0 82f
+Cw_vddi6 vddi6 0 0.89p
+
 .save v(en1) v(vdd1) v(vddi1) i(vdd2) v(en3) v(ct3) i(vct4) v(en5) v(vddi5) i(vdd5) i(vdd6)
 
 .csparam vsup={vdd}
