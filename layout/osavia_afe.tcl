@@ -140,12 +140,6 @@ proc v12 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# metal2 to metal3 landing, centred
-proc v23 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 # metal3 to metal4 landing, centred
 proc v34 {x y} {
@@ -162,9 +156,6 @@ proc stack12 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
-
-source [file join $here osavia_swdrv.tcl]
-source [file join $here osavia_trig.tcl]
 
 # label a port or an inner net on metal
 proc pin {name layer x1 y1 x2 y2 {idx 0} {use ""}} {
@@ -224,7 +215,7 @@ proc afe {k} {
 
     # STEM and REF out to the edges
     rect metal3 0 [expr {$yN + 4.6}] $xL [expr {$yP - 0.4}]
-    rect metal3 $xR [expr {$yN + 0.4}] $W [expr {$yN + 4.2}]
+    rect metal3 $xR [expr {$yN + 0.2}] $W [expr {$yN + 4.2}]
 
     # driver supplies to the trunks
     lassign [dict get $dr vddi] a b c d
@@ -346,7 +337,7 @@ proc afe {k} {
     lappend pins [list SEL metal1 $sx [expr {$sy - 0.15}] [expr {$sx + 0.5}] [expr {$sy + 0.15}] 4 signal]
     lappend pins [list CT metal2 [expr {$xct - 0.2}] $yi [expr {$xct + 0.2}] [expr {$yi + 1.0}] 5 signal]
     lappend pins [list STEM metal3 0 [expr {$yN + 4.6}] 1.0 [expr {$yP - 0.4}] 6 signal]
-    lappend pins [list REF metal3 [expr {$W - 1.0}] [expr {$yN + 0.4}] $W [expr {$yN + 4.2}] 7 signal]
+    lappend pins [list REF metal3 [expr {$W - 1.0}] [expr {$yN + 0.2}] $W [expr {$yN + 4.2}] 7 signal]
     set ox [dict get $bf ox]
     lappend pins [list OSC metal1 [expr {$ox - 0.13}] [expr {$yn + 2.5}] [expr {$ox + 0.13}] [expr {$yn + 3.0}] 8 signal]
     lappend pins [list DRV metal4 $xL [expr {$yN - 4.6}] [expr {$xL + 2.0}] [expr {$yN - 2.6}]]
@@ -358,6 +349,8 @@ proc afe {k} {
 
 # draw, flatten, label, write
 if {[catch {
+    source [file join $here osavia_swdrv.tcl]
+    source [file join $here osavia_trig.tcl]
     foreach f [list $top.mag osavia_afe.mag] {file delete -force $f}
     load $top
     lassign [afe $k] width height pins

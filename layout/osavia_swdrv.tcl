@@ -83,7 +83,7 @@ proc switchpair {x0 y0} {
         if {$kind eq "A"} {
             rect via2 [expr {$sx1 + 0.2}] [expr {$yN + 4.7}] [expr {$sx2 - 0.2}] [expr {$yP - 0.5}]
         } else {
-            rect via2 [expr {$sx1 + 0.2}] [expr {$yN + 0.5}] [expr {$sx2 - 0.2}] [expr {$yN + 4.1}]
+            rect via2 [expr {$sx1 + 0.2}] [expr {$yN + 0.3}] [expr {$sx2 - 0.2}] [expr {$yN + 4.1}]
         }
     }
 
@@ -109,7 +109,7 @@ proc switchpair {x0 y0} {
 
     # STEM and REF bands
     rect metal3 $xL [expr {$yN + 4.6}] $xR [expr {$yP - 0.4}]
-    rect metal3 $xL [expr {$yN + 0.4}] $xR [expr {$yN + 4.2}]
+    rect metal3 $xL [expr {$yN + 0.2}] $xR [expr {$yN + 4.2}]
 
     # DRV plate over both drain bands
     rect metal4 $xL [expr {$yN - 4.6}] $xR [expr {$yP + 4.6}]
