@@ -203,11 +203,11 @@ proc afe {k} {
 
     # switch pair, select buffer, driver
     set x0 9.0
-    set sw [switchpair $x0 $ytop]
+    set sd [swdrv $x0 $ytop]
+    set sw [dict get $sd sw]
     dict with sw {}
-    set sb [selbuf $x0 $yN $yP]
-    set xc [expr {($xL + $xR) / 2.0}]
-    set dr [driver $xc $yP [list $xL [expr {$yP + 4.6}]]]
+    set sb [dict get $sd sb]
+    set dr [dict get $sd dr]
     set yDN [dict get $dr yDN]
     stack14 [expr {$x0 - 8.0}] [expr {$yN - 4.8}]
     stack14 [expr {$W - 3.0}] [expr {$yP + 4.8}]

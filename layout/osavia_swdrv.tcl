@@ -1,4 +1,15 @@
-# osavia_sw and osavia_drv: switch pair, select buffer and driver, drawn by procs switchpair, selbuf, driver
+# osavia_sw and osavia_drv: switch pair, select buffer and driver, drawn by proc swdrv
+
+# switch pair, select buffer and driver, the driver centred over the pair
+proc swdrv {x0 y0} {
+    set sw [switchpair $x0 $y0]
+    dict with sw {}
+    set sb [selbuf $x0 $yN $yP]
+    set xc [expr {($xL + $xR) / 2.0}]
+    set dr [driver $xc $yP [list $xL [expr {$yP + 4.6}]]]
+    return [dict create sw $sw sb $sb dr $dr]
+}
+
 # switch pair: units ABBABAAB (A = STEM gate, B = REF gate), dummies at both ends
 proc switchpair {x0 y0} {
     set order {A B B A B A A B}
@@ -13,7 +24,6 @@ proc switchpair {x0 y0} {
 
     set pd [devsize $ptype {*}$pargs]
     set dd [devsize $ptype {*}$dpargs]
-    set nd [devsize $ntype {*}$nargs]
     set phw [lindex $pd 2]
     set dhw [lindex $dd 2]
     set gap 1.55
@@ -176,6 +186,10 @@ proc driver {xc yP plate} {
     set nr [expr {[cx [lindex $sn2 end]] + 0.18}]
     set ndl [expr {[cx [lindex $sn2 1]] - 0.18}]
     set ndr [expr {[cx [lindex $sn2 end-1]] + 0.18}]
+
+    # XN2's buses run on past its right edge, so that their via arrays carry 25 mA
+    set nr [expr {$nr + 4.0}]
+    set ndr [expr {$ndr + 4.0}]
     rect metal2 $nl [expr {$yDN + 0.2}] $nr [expr {$yDN + 2.4}]
     rect metal2 $ndl [expr {$yDN - 2.4}] $ndr [expr {$yDN - 0.2}]
     rect metal3 $ndl [expr {$yDN - 2.4}] $ndr [expr {$yDN - 0.2}]

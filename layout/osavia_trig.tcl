@@ -1,4 +1,5 @@
 # osavia_trig: Dokic trigger, k single fingers for each of M1..M6, drawn by proc trigger
+
 proc trigger {x0 y0 k} {
     # PMOS row below (pads up, strips down), NMOS row above (pads down, strips up)
     set yP [expr {$y0 + 4.6}]
