@@ -175,7 +175,8 @@ proc stack14 {x y} {
 }
 
 proc afe {k} {
-    set W 92.5
+    # width: STEM and REF leave the pair by equal lengths to the left and right edges
+    set W 98.5
     set vss {0.5 5.0}
     set vddi [list [expr {$W - 5.5}] [expr {$W - 0.5}]]
     set nf sky130_fd_pr__nfet_01v8
