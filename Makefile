@@ -33,6 +33,10 @@ build/osavia_afe.gds: $(LAYOUT_SRC)
 	  || { tail -n 30 osavia_afe.magic.log >&2; rm -f osavia_afe.gds; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
+# Recorded runs outside CI: the crossings and the review's recorded cases (table in build/recorded).
+recorded: build
+	python3 scripts/recorded.py
+
 run: build
 	signoff sim signoff/osavia.toml whole --corner tt
 

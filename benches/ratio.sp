@@ -1,19 +1,53 @@
 Osavia ratio: stem-to-reference period ratio error and drive duty, stem from {rstem}
-* As whole.sp, with the stem a parameter (the rows run 10 and 200 kOhm, and the mismatch row
-* 30 fixed-seed samples at 10 kOhm). Prints err_pct once a run and duty_pct once for each channel
-* (stem first, then reference).
+* Each channel runs from EN as the sequencer starts it, stem first, then the reference after a reset
+* (mismatch is kept across the reset). A channel gets its own step limit, so the reference window of
+* a 10 kOhm run is not stepped at the stem's fine step. In each window rising OSC edges 1 and 2 are
+* settling and the mean period is taken over the next 8 periods (edges 3 to 11); duty is DRV above
+* VDD/2 over the same periods. err = 100 * ((Tstem/Tref) / (Rstem/Rref) - 1).
 .param rstem=10k
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
-.param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}
-.param tmax={min(min(tper_s,tper_r)/1600, 43.3n)}
+.param nper=14
+.param ten=2u tsel=1 toff=1
+.param tstop_s={ten+nper*tper_s} tstop_r={ten+nper*tper_r}
+.param tmax_s={min(tper_s/1600, 43.3n)} tmax_r={min(tper_r/1600, 43.3n)}
 .include fixture.inc
-.include channels.inc
+.csparam tstop_s_c={tstop_s} tstop_r_c={tstop_r} tmax_s_c={tmax_s} tmax_r_c={tmax_r}
+.csparam rstem_c={rstem} rref_c={rref} vsup_c={vdd} vlog_c={vlogic}
+.save v(osc) v(xdut.drv)
 .control
-let err_pct = 100*(ratio_c - 1)
-let duty_pct = duty_stem_pct
+let half = vlog_c/2
+let drvhalf = vsup_c/2
+set halfs = "$&half"
+set drvhalfs = "$&drvhalf"
+
+* stem window, SEL high throughout
+tran $&tmax_s_c $&tstop_s_c 0 $&tmax_s_c
+meas tran ts_a when v(osc)=$halfs rise=3
+meas tran ts_b when v(osc)=$halfs rise=11
+let drv_high = v(xdut.drv) gt $drvhalfs
+meas tran duty_s avg drv_high from=$&ts_a to=$&ts_b
+let tstem = (ts_b - ts_a)/8
+set tstems = "$&tstem"
+set dutys = "$&duty_s"
+
+* reference window, SEL low before EN rises
+alterparam tsel=1n
+reset
+tran $&tmax_r_c $&tstop_r_c 0 $&tmax_r_c
+meas tran tr_a when v(osc)=$halfs rise=3
+meas tran tr_b when v(osc)=$halfs rise=11
+let drv_high = v(xdut.drv) gt $drvhalfs
+meas tran duty_r avg drv_high from=$&tr_a to=$&tr_b
+let tref = (tr_b - tr_a)/8
+
+let period_stem_us = $tstems*1e6
+let period_ref_us = tref*1e6
+print period_stem_us period_ref_us
+let err_pct = 100*((period_stem_us/period_ref_us)/(rstem_c/rref_c) - 1)
 print err_pct
+let duty_pct = 100*$dutys
 print duty_pct
-let duty_pct = duty_ref_pct
+let duty_pct = 100*duty_r
 print duty_pct
 .endc
 .end

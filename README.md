@@ -88,16 +88,25 @@ Two commands do all the set-up and the work:
     make run      # the main job: the whole circuit at the typical corner (periods, ratio error)
     make check    # the tests: signoff run on each configuration in signoff/, then the open items
 
-`bash .ci/run` is what CI runs: it installs what the check uses and calls `make check`.
-`make sim BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing.
+`bash .ci/run` is what CI runs: it installs what the check uses and calls `make check`. Both
+commands draw the layout first (`make layout`, build/osavia_afe.gds), since every system bench
+simulates the macro's extraction. `make sim BENCH=ratio CORNER=ss_cold` runs one bench at one corner
+while designing. The runs too long for CI are make targets whose results are recorded in
+doc/design_review.rst: `make recorded` (the crossings and the review's recorded cases) and
+`make jitter-tran` (the seeded transient that checks the jitter estimate).
 
 Tools the project needs: `signoff`, the sign-off command of this machine (its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every miss is on
-signoff/pending), ngspice, make, and the SKY130 kit (sky130A) under `PDK_ROOT`.
+signoff/pending), ngspice, Magic, make, python3, and the SKY130 kit (sky130A) under `PDK_ROOT`.
 
 ## Where things are
 
 - circuits/: one block a file, hand-written SPICE, every size with its reason beside it.
+- layout/: osavia_afe.tcl draws the whole macro as one flat cell in Magic from the kit's device
+  generators; it sources osavia_swdrv.tcl (the matched switch pair and the driver) and
+  osavia_trig.tcl. osavia_afe_png.py generates doc/osavia_afe_layout.png.
+- faults/: the planted faults, each a patch that signoff applies to a copy of the project.
+- scripts/recorded.py: runs the crossings and the recorded cases (`make recorded`).
 - benches/: plain ngspice decks. fixture.inc is the board around the macro (VDD through 1 Ohm, EN
   and SEL through kit buffers from PWL sources, OSC into a kit flip-flop, C0, Rref, stem, 5 pF pads);
   channels.inc measures both channels' periods and duty.

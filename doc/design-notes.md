@@ -35,6 +35,15 @@ schematic (first-cut transistors) unless a note says otherwise; each names the c
   instance held below VSPH sat low; the deck's own check printed its "Error:" line and voided the run.
   Fix: `.options itl1=1000` and nodesets on the trigger's internal nodes as well as on its output.
 
+- **A PULSE of zero width lasts the whole run.** The first clock-synchronous supply current of the
+  R5 deck (benches/rec_supply_clock.sp) used a width of 0, which ngspice reads as the whole period
+  setting, and a 1 ps width lost its breakpoints after about 400 us, so the clock pulses were
+  missed. Those runs were discarded; the deck uses a 10 ps flat top.
+- **An `.if` in a deck breaks the kit's model parameters.** Making the recorded cases switches of
+  benches/fixture.inc with `.if` gave "Undefined parameter [rrdl]" and a fatal ngspice error, and
+  0 H bond-wire inductors moved the power row in its fifth digit. Fix: each recorded case adds its
+  elements in its own deck, and the fixture is unchanged.
+
 ## Transient accuracy (review R6)
 
 The period must converge to 0.01% a period, shown once by halving the step. The first settings
@@ -115,3 +124,39 @@ Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, referenc
 - **Unselected-pad leakage changes sign.** At tt and ss_cold the pad-side NMOS junction (pad to
   VSS) outweighs the PMOS channel leakage, so the pad current reverses. Fix: the switch bench prints
   the magnitude (the current that loads CT), with the convention in a comment.
+
+## Sizing records of the leaves
+
+These figures stood in the netlists' headers until the macro was drawn. They are from the
+schematic of the first circuit, each from the block's own bench (`signoff sim
+signoff/osavia.toml BENCH --corner C`).
+
+- **Junction areas.** Every MOS carries ad, as, pd and ps for 0.29 um of diffusion a strip, with
+  Wf = W/nf: for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29); for more fingers the drain
+  takes the ceil(nf/2) inner strips, ad = ceil(nf/2) Wf 0.29, as = (floor(nf/2) + 1) Wf 0.29,
+  pd = ceil(nf/2) 2 (Wf + 0.29), ps = (floor(nf/2) + 1) 2 (Wf + 0.29). Magic computes its own
+  values for the extraction.
+- **Sizing basis.** Single-device runs at |Vgs| = 1.8 V in the linear region, ss and -20 C:
+  nfet_01v8 at L = 0.15 um about 770 Ohm um, pfet_01v8 at L = 0.15 um about 3850 Ohm um,
+  pfet_01v8_hvt 6780, 7810 and 8820 Ohm um at L = 0.25, 0.30 and 0.35 um. The NMOS gains about
+  28 % of resistance by 70 C, the PMOS about 2 %. Off current at ff and 70 C: nfet_01v8 0.0077 nA/um
+  (0.6 V across) and 0.020 nA/um (1.2 V), pfet_01v8_hvt 0.00015 nA/um at every L from 0.25 to
+  0.35 um, where it is junction-limited, so a longer PMOS buys nothing.
+- **osavia_drv.** Inverter 1 (4/0.15 and 10/0.15) loads the trigger with 16..18 fF (charge over
+  swing) and drives inverter 2's 190 um of gate in well under 1 ns. Inverter 2: the 40 um NMOS gives
+  19 Ohm at ss_cold and 24 Ohm at ss, 1.71 V, 70 C (30 um gave 25.5 and 32.7 Ohm); the 150 um PMOS
+  26 Ohm at ss_cold and at the slow-hot crossing. The taper is about 13:1.
+- **osavia_sw.** Each gate's 40 um NMOS gives 19 Ohm at ss_cold and 24 Ohm at the slow-hot
+  crossing, and leaks about 0.8 nA at ff_hot; the 280/0.25 um high-threshold PMOS gives 24 Ohm at
+  ss_cold (240 um gave 28.0 Ohm) and leaks about 0.002 nA. The first select inverter's PMOS is
+  high-threshold, so that with SEL from a 1.71 V logic rail under a 1.89 V VDDI it draws about
+  0.5 nA; SELB and SELI each carry about 0.7 pF of gate.
+- **osavia_hdr.** The header gives 23.9 Ohm at ss_cold (26.7 Ohm at ss, 1.71 V, 70 C) and leaks
+  0.05 nA at ff_hot with the full supply across. The EN inverter lifts ENB (about 2.5 pF of header
+  gate) in some tens of ns at power-down.
+- **osavia_buf.** With EN = 0, MID sits at 0 V and the buffer's PMOS holds OSC high; with EN = 1,
+  MID at VDDI, a few mV under VDD, turns the PMOS off by a wide margin.
+- **Estimated wire loads, removed once drawn.** osavia_afe: TRIG 5 fF, MID 8 fF, DRV 40 fF,
+  VDDI 60 fF, CT, STEM and REF 30 fF each, OSC 10 fF. osavia_drv: MID 15 fF, OUT 40 fF.
+  osavia_sw: SELB and SELI 20 fF each. osavia_hdr: ENB 20 fF, VDDI 60 fF. The block benches now
+  carry the extracted loads of the drawn macro on these nets instead.
