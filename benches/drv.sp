@@ -25,7 +25,7 @@ Vinm sigm in 0
 Xd in mid out vddt 0 osavia_drv
 * wiring of the drawn macro on MID and DRV (extracted, capacitance only)
 Cw_mid mid 0 31f
-Cw_out out 0 340f
+Cw_out out 0 300f
 * stand-in for osavia_buf (one inverter on VDD, NMOS 1/0.15 + PMOS 2/0.15) and a flop input on OSC
 Vdd vdd 0 {vdd}
 XBn osc mid 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -47,13 +47,16 @@ Vct4 ct4 0 1.2
 Cl4 vddi4 0 20p
 Rl4 vddi4 0 10k
 
-* 5: wake_us. EN rises at 2 us; VDDI loaded by 20 pF and 10 kOhm; EN at 50% to VDDI at 95% of VDD.
+* 5: wake_us. EN rises at 2 us; VDDI loaded by 20 pF and 10 kOhm and by the macro's MOS capacitor
+*    (16 fingers of 80/10, as in osavia_afe); EN at 50% to VDDI at 95% of VDD.
 *    wake_peak_ma: the inrush, peak current from VDD while VDDI charges.
 Xb5 inup 0 0 vlog vlog en5 sky130_fd_sc_hd__buf_2
 Vdd5 vdd5 0 {vdd}
 X5 en5 vdd5 vddi5 ct5 0 osavia_hdr
 Cl5 vddi5 0 20p
 Rl5 vddi5 0 10k
+XC5a 0 vddi5 0 0 sky130_fd_pr__nfet_01v8 W=640 L=10 nf=8 ad=92.8 as=185.6 pd=642.32 ps=1284.64
+XC5b 0 vddi5 0 0 sky130_fd_pr__nfet_01v8 W=640 L=10 nf=8 ad=92.8 as=185.6 pd=642.32 ps=1284.64
 C5 ct5 0 {c0}
 
 * 6: en_on_na. EN=1 at the logic rail's low end, VDDI unloaded: the EN inverter's current from VDD
@@ -64,18 +67,18 @@ X6 en6 vdd6 vddi6 ct6 0 osavia_hdr
 C6 ct6 0 {c0}
 
 * wiring of the drawn macro on ENB and VDDI of each copy (extracted, capacitance only)
-Cw_enb1 x1.enb 0 82f
-Cw_vddi1 vddi1 0 0.89p
-Cw_enb2 x2.enb 0 82f
-Cw_vddi2 vddi2 0 0.89p
-Cw_enb3 x3.enb 0 82f
-Cw_vddi3 vddi3 0 0.89p
-Cw_enb4 x4.enb 0 82f
-Cw_vddi4 vddi4 0 0.89p
-Cw_enb5 x5.enb 0 82f
-Cw_vddi5 vddi5 0 0.89p
-Cw_enb6 x6.enb 0 82f
-Cw_vddi6 vddi6 0 0.89p
+Cw_enb1 x1.enb 0 57f
+Cw_vddi1 vddi1 0 1.14p
+Cw_enb2 x2.enb 0 57f
+Cw_vddi2 vddi2 0 1.14p
+Cw_enb3 x3.enb 0 57f
+Cw_vddi3 vddi3 0 1.14p
+Cw_enb4 x4.enb 0 57f
+Cw_vddi4 vddi4 0 1.14p
+Cw_enb5 x5.enb 0 57f
+Cw_vddi5 vddi5 0 1.14p
+Cw_enb6 x6.enb 0 57f
+Cw_vddi6 vddi6 0 1.14p
 
 .save v(en1) v(vdd1) v(vddi1) i(vdd2) v(en3) v(ct3) i(vct4) v(en5) v(vddi5) i(vdd5) i(vdd6)
 

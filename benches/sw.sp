@@ -52,22 +52,22 @@ IDb refDb 0 {ipad}
 VlDb stemDb pb 0
 
 * wiring of the drawn macro on SELB and SELI of each copy (extracted, capacitance only)
-Cw_selb_aa xaa.selb 0 95f
-Cw_seli_aa xaa.seli 0 90f
-Cw_selb_ba xba.selb 0 95f
-Cw_seli_ba xba.seli 0 90f
-Cw_selb_ca xca.selb 0 95f
-Cw_seli_ca xca.seli 0 90f
-Cw_selb_da xda.selb 0 95f
-Cw_seli_da xda.seli 0 90f
-Cw_selb_ab xab.selb 0 95f
-Cw_seli_ab xab.seli 0 90f
-Cw_selb_bb xbb.selb 0 95f
-Cw_seli_bb xbb.seli 0 90f
-Cw_selb_cb xcb.selb 0 95f
-Cw_seli_cb xcb.seli 0 90f
-Cw_selb_db xdb.selb 0 95f
-Cw_seli_db xdb.seli 0 90f
+Cw_selb_aa xaa.selb 0 99f
+Cw_seli_aa xaa.seli 0 95f
+Cw_selb_ba xba.selb 0 99f
+Cw_seli_ba xba.seli 0 95f
+Cw_selb_ca xca.selb 0 99f
+Cw_seli_ca xca.seli 0 95f
+Cw_selb_da xda.selb 0 99f
+Cw_seli_da xda.seli 0 95f
+Cw_selb_ab xab.selb 0 99f
+Cw_seli_ab xab.seli 0 95f
+Cw_selb_bb xbb.selb 0 99f
+Cw_seli_bb xbb.seli 0 95f
+Cw_selb_cb xcb.selb 0 99f
+Cw_seli_cb xcb.seli 0 95f
+Cw_selb_db xdb.selb 0 99f
+Cw_seli_db xdb.seli 0 95f
 
 .csparam vsup={vdd}
 .csparam ip={ipad}

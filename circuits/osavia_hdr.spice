@@ -6,9 +6,9 @@ XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 * 0.42/6, weak on purpose: ENB falls over a few hundred ns, so the header ramps VDDI (soft start)
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * header
-* high threshold at L = 0.5 for nA leakage at ff_hot; 500 um (100 x 5) for <= 30 Ohm at ss_cold;
+* high threshold at L = 0.5 for nA leakage at ff_hot; 500 um (20 x 25) for <= 30 Ohm at ss_cold;
 * drain on VDDI, the smaller junction, which sits at 0 V when disabled
-XMH VDDI ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=500 L=0.5 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XMH VDDI ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=500 L=0.5 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38
 * CT discharge
 * 6/0.5 (2 x 3): C0 discharge time constant <= 2 us at ss_cold; L = 0.5 keeps its leakage with CT
 * at 1.2 V low; drain (one strip) on CT

@@ -8,12 +8,13 @@ XPa SELB SEL VDDI VDDI sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.
 XNb SELI SELB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb SELI SELB VDDI VDDI sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * STEM gate: NMOS on SELI, PMOS on SELB
-* NMOS 40 um (8 x 5): within 35 Ohm passing 0 V at ss_cold and at slow, low supply and hot
-XNs DRV SELI STEM VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* NMOS 40 um (4 x 10): within 35 Ohm passing 0 V at ss_cold and at slow, low supply and hot
+XNs DRV SELI STEM VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * PMOS high threshold at the shortest allowed L = 0.25 (its off current is junction-limited, so a
-* longer L buys nothing); 280 um (56 x 5) for <= 35 Ohm passing VDD at ss_cold
-XPs DRV SELB STEM VDDI sky130_fd_pr__pfet_01v8_hvt W=280 L=0.25 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+* longer L buys nothing); 280 um (8 x 35) for <= 35 Ohm passing VDD at ss_cold; drawn as four
+* two-finger units (drain in the middle), so each unit has its own two source strips
+XPs DRV SELB STEM VDDI sky130_fd_pr__pfet_01v8_hvt W=280 L=0.25 nf=8 ad=40.6 as=81.2 pd=282.32 ps=564.64
 * REF gate: identical to the STEM gate, controls swapped
-XNr DRV SELB REF VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPr DRV SELI REF VDDI sky130_fd_pr__pfet_01v8_hvt W=280 L=0.25 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+XNr DRV SELB REF VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XPr DRV SELI REF VDDI sky130_fd_pr__pfet_01v8_hvt W=280 L=0.25 nf=8 ad=40.6 as=81.2 pd=282.32 ps=564.64
 .ends osavia_sw

@@ -111,6 +111,17 @@ proc taprow {kind x1 y1 x2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# tap column, 0.41 um wide, for the latch-up distance beside tall fingers
+proc tapcol {kind x1 y1 y2} {
+    set x2 [expr {$x1 + 0.41}]
+    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
 # inverter of two single fingers, PMOS above NMOS, gate pads facing each other;
 # sources run out to the rails at yp2 (above) and yn2 (below); returns gate and output x
 proc inv {x yp yn ptype pargs ntype nargs yp2 yn2} {
@@ -182,41 +193,55 @@ proc afe {k} {
     set nf sky130_fd_pr__nfet_01v8
     set ph sky130_fd_pr__pfet_01v8_hvt
 
-    # decoupling: MOS capacitor rows on VDDI, gates up, strips down to each row's tap
-    set cargs {w 20 l 10 nf 8 topc 1 botc 0}
-    set cpitch 22.6
-    set xcap [expr {$W / 2.0}]
-    for {set r 0} {$r < 8} {incr r} {
-        set yc [expr {1.2 + 11.0 + $r * $cpitch}]
-        set c [dev $xcap $yc $nf {*}$cargs]
-        set cd [dict get $c diff]
-        set yr [expr {[lindex $cd 1] - 1.0}]
-        taprow p [expr {[lindex $cd 0] - 1.0}] $yr [expr {[lindex $cd 2] + 1.0}]
-        foreach s [dict get $c sd] {
-            rect metal1 [expr {[cx $s] - 0.115}] $yr [expr {[cx $s] + 0.115}] [lindex $s 3]
+    # decoupling: two rows of four two-finger MOS capacitors on VDDI, with body tap columns between
+    # them (an 80 um strip needs a tap within 15 um beside it); gates strapped at both ends (the
+    # fingers' poly is 8 squares long), strips and taps on a VSS band in metal2
+    set cargs {w 80 l 10 nf 2 topc 1 botc 1}
+    set chw [lindex [devsize $nf {*}$cargs] 2]
+    set cpitch [expr {2 * $chw + 1.21}]
+    set y 1.2
+    for {set r 0} {$r < 2} {incr r} {
+        set yc [expr {$y + 40.6}]
+        set gt {}; set gb {}; set strips {}
+        for {set i 0} {$i < 4} {incr i} {
+            set c [dev [expr {$W / 2.0 + ($i - 1.5) * $cpitch}] $yc $nf {*}$cargs]
+            lappend gt {*}[dict get $c gt]
+            lappend gb {*}[dict get $c gb]
+            lappend strips {*}[dict get $c sd]
         }
-        set t [padstrap [dict get $c gt] [expr {$W - 2.5}] 0.2]
+        for {set i 0} {$i < 5} {incr i} {
+            set x [expr {$W / 2.0 + ($i - 2) * $cpitch - 0.205}]
+            tapcol p $x [expr {$yc - 39.8}] [expr {$yc + 39.8}]
+            lappend strips [list $x 0 [expr {$x + 0.41}] 0]
+        }
+        foreach s $strips {sdvia $s [expr {$yc - 30.0}] [expr {$yc + 30.0}]}
+        rect metal2 1.0 [expr {$yc - 30.1}] [expr {$W / 2.0 + 2 * $cpitch + 0.3}] [expr {$yc + 30.1}]
+        rect metal3 1.0 [expr {$yc - 30.1}] 4.5 [expr {$yc + 30.1}]
+        rect via2 1.2 [expr {$yc - 30.0}] 4.3 [expr {$yc + 30.0}]
+        rect via3 1.2 [expr {$yc - 30.0}] 4.3 [expr {$yc + 30.0}]
+        set t [padstrap [lsort -real -index 0 $gt] [expr {$W - 2.5}] 0.2]
         stack14 [expr {$W - 3.0}] [cy $t]
-        stack14 3.0 [expr {$yr + 0.205}]
-        rect metal1 2.7 $yr [lindex $cd 0] [expr {$yr + 0.41}]
+        set t [padstrap [lsort -real -index 0 $gb] [expr {$W - 2.5}] -0.2]
+        stack14 [expr {$W - 3.0}] [cy $t]
+        set y [expr {$yc + 40.6 + 1.0}]
     }
-    set ytop [expr {1.2 + 8 * $cpitch}]
+    set ytop $y
 
     # switch pair, select buffer, driver
-    set x0 9.0
-    set sd [swdrv $x0 $ytop]
+    set sd [swdrv [expr {$W / 2.0}] $ytop]
     set sw [dict get $sd sw]
     dict with sw {}
     set sb [dict get $sd sb]
     set dr [dict get $sd dr]
     set yDN [dict get $dr yDN]
-    stack14 [expr {$x0 - 8.0}] [expr {$yN - 4.8}]
-    stack14 [expr {$W - 3.0}] [expr {$yP + 4.8}]
-    rect metal1 [expr {$dR + 0.2}] [expr {$yP + 4.6}] [expr {$W - 2.7}] [expr {$yP + 5.01}]
+    rect metal1 2.7 [expr {$yNb - 2.51}] [expr {$x0 - 8.8}] [expr {$yNb - 2.1}]
+    stack14 3.0 [expr {$yNb - 2.305}]
+    stack14 [expr {$W - 3.0}] [expr {$yPt + 2.305}]
+    rect metal1 [expr {$dR + 0.2}] [expr {$yPt + 2.1}] [expr {$W - 2.7}] [expr {$yPt + 2.51}]
 
     # STEM and REF out to the edges
-    rect metal3 0 [expr {$yN + 4.6}] $xL [expr {$yP - 0.4}]
-    rect metal3 $xR [expr {$yN + 0.2}] $W [expr {$yN + 4.2}]
+    rect metal3 0 [lindex $stem 0] $xL [lindex $stem 1]
+    rect metal3 $xR [lindex $ref 0] $W [lindex $ref 1]
 
     # driver supplies to the trunks
     lassign [dict get $dr vddi] a b c d
@@ -231,7 +256,7 @@ proc afe {k} {
 
     # trigger above the driver
     set x0t 2.5
-    set y0t [expr {$yDN + 3.91 + 1.2 + 1.38}]
+    set y0t [expr {$tp + 0.41 + 1.2 + 1.38}]
     set tr [trigger $x0t $y0t $k]
     set xt [dict get $tr xend]
     set yv [dict get $tr vddi]
@@ -253,47 +278,57 @@ proc afe {k} {
     rect metal4 [expr {min($gx4, $xo) - 0.25}] [expr {$yo1 + 0.0}] [expr {max($gx4, $xo) + 0.25}] [expr {$yo1 + 0.5}]
     v34 $xo [expr {$yo1 + 0.25}]
 
-    # header band: VDD well with the header's two halves and the two small PMOS
+    # header band: VDD well with the header (20 fingers of 25 um) and the two small PMOS; ENB
+    # runs under the header
     set yn [expr {[dict get $tr ytop] + 2.2}]
-    set yH1 [expr {$yn + 6.2}]
-    set yH2 [expr {$yH1 + 7.2}]
-    set yt [expr {$yH2 + 4.0}]
-    set hx [expr {9.0 + 20.1}]
-    set hargs {w 5 l 0.5 nf 50 topc 1 botc 0}
-    set enbx [expr {$hx + 21.0}]
-    foreach yh [list $yH1 $yH2] {
-        set h [dev $hx $yh $ph {*}$hargs]
-        set hs [dict get $h sd]
-        set k2 0
-        foreach r $hs {
-            if {$k2 % 2} {sdvia $r [expr {$yh - 2.3}] [expr {$yh - 0.3}]} else {sdvia $r [expr {$yh + 0.3}] [expr {$yh + 2.3}]}
-            incr k2
-        }
-        set hl [expr {[cx [lindex $hs 0]] - 0.18}]
-        set hr [expr {[cx [lindex $hs end]] + 0.18}]
-        rect metal2 $hl [expr {$yh + 0.2}] $hr [expr {$yh + 2.4}]
-        rect metal2 $hl [expr {$yh - 2.4}] $hr [expr {$yh - 0.2}]
-        rect metal3 $hl [expr {$yh + 0.2}] $hr [expr {$yh + 2.4}]
-        rect metal3 $hl [expr {$yh - 2.4}] [expr {$W - 0.5}] [expr {$yh - 0.2}]
-        rect via2 [expr {$hl + 0.1}] [expr {$yh + 0.3}] [expr {$hr - 0.1}] [expr {$yh + 2.3}]
-        rect via2 [expr {$hl + 0.1}] [expr {$yh - 2.3}] [expr {$hr - 0.1}] [expr {$yh - 0.3}]
-        rect via3 [expr {$hl + 0.1}] [expr {$yh + 0.3}] [expr {$hr - 0.1}] [expr {$yh + 2.3}]
-        rect via3 [expr {[lindex $vddi 0] + 0.1}] [expr {$yh - 2.3}] [expr {[lindex $vddi 1] - 0.1}] [expr {$yh - 0.3}]
-        set t [padstrap [dict get $h gt] [expr {$enbx + 0.2}] 0.1]
-        v12 $enbx [cy $t]
+    set yI [expr {$yn + 6.2}]
+    set yenb [expr {$yn + 3.6}]
+    set hargs {w 25 l 0.5 nf 20 topc 1 botc 0}
+    lassign [devsize $ph {*}$hargs] a b c d
+    set hx [expr {9.0 + 0.18 - $a}]
+    set yH [expr {$yn + 4.2 - $b}]
+    set hb [expr {$yH + $b}]
+    set ht [expr {$yH + $d}]
+    set yt [expr {$ht + 1.5}]
+    set h [dev $hx $yH $ph {*}$hargs]
+    set hs [dict get $h sd]
+    set k2 0
+    foreach r $hs {
+        if {$k2 % 2} {sdvia $r [expr {$hb + 0.2}] [expr {$yH - 0.3}]} else {sdvia $r [expr {$yH + 0.3}] [expr {$ht - 0.2}]}
+        incr k2
     }
-    rect metal4 $hl [expr {$yH1 + 0.2}] $hr [expr {$yt + 0.5}]
+    set hl [expr {[cx [lindex $hs 0]] - 0.18}]
+    set hr [expr {[cx [lindex $hs end]] + 0.18}]
+    set enbx [expr {$hr + 1.5}]
+
+    # well tap columns on both sides of the 25 um fingers, on the VDD bus
+    lassign [dict get $h diff] a b c d
+    foreach x [list [expr {$a - 0.68}] [expr {$c + 0.27}]] {
+        tapcol n $x $hb $ht
+        sdvia [list $x 0 [expr {$x + 0.41}] 0] [expr {$yH + 0.3}] [expr {$ht - 0.2}]
+    }
+    rect metal2 [expr {$a - 0.78}] [expr {$yH + 0.2}] [expr {$c + 0.78}] [expr {$ht - 0.1}]
+    rect metal2 $hl [expr {$hb + 0.1}] $hr [expr {$yH - 0.2}]
+    rect metal3 $hl [expr {$yH + 0.2}] $hr [expr {$ht - 0.1}]
+    rect metal3 $hl [expr {$hb + 0.1}] $hr [expr {$yH - 0.2}]
+    rect metal3 $hl [expr {$hb + 0.1}] [expr {$W - 0.5}] [expr {$hb + 4.1}]
+    rect via2 [expr {$hl + 0.1}] [expr {$yH + 0.3}] [expr {$hr - 0.1}] [expr {$ht - 0.2}]
+    rect via2 [expr {$hl + 0.1}] [expr {$hb + 0.2}] [expr {$hr - 0.1}] [expr {$yH - 0.3}]
+    rect via3 [expr {$hl + 0.1}] [expr {$yH + 0.3}] [expr {$hr - 0.1}] [expr {$ht - 0.2}]
+    rect via3 [expr {[lindex $vddi 0] + 0.1}] [expr {$hb + 0.2}] [expr {[lindex $vddi 1] - 0.1}] [expr {$hb + 4.0}]
+    set t [padstrap [dict get $h gt] [expr {$enbx + 0.2}] 0.1]
+    v12 $enbx [cy $t]
+    rect metal2 [expr {$enbx - 0.18}] [expr {$yenb - 0.15}] [expr {$enbx + 0.18}] [cy $t]
+    rect metal4 $hl [expr {$yH + 0.2}] $hr [expr {$yt + 0.5}]
     foreach x [list [expr {$hl + 1.0}] [expr {$hr - 1.0}]] {stack14 $x [expr {$yt + 0.205}]}
-    set yenb [expr {$yH1 + 3.65}]
-    rect metal2 [expr {$enbx - 0.18}] [expr {$yH1 + 2.4}] [expr {$enbx + 0.18}] [expr {$yH2 + 3.2}]
 
     # EN inverter and OSC buffer on VDD
-    set en [inv [expr {$enbx + 3.0}] $yH1 $yn $ph {w 1 l 1} $nf {w 0.42 l 6} [expr {$yt + 0.2}] $ys]
-    set bf [inv [expr {$enbx + 12.0}] $yH1 $yn $ph {w 2 l 0.15} $nf {w 1 l 0.15} [expr {$yt + 0.2}] $ys]
+    set en [inv [expr {$enbx + 3.0}] $yI $yn $ph {w 1 l 1} $nf {w 0.42 l 6} [expr {$yt + 0.2}] $ys]
+    set bf [inv [expr {$enbx + 12.0}] $yI $yn $ph {w 2 l 0.15} $nf {w 1 l 0.15} [expr {$yt + 0.2}] $ys]
     set eo [dict get $en ox]
-    v12 $eo [expr {$yH1 - 1.8}]
-    rect metal2 [expr {$eo - 0.18}] [expr {$yH1 - 1.8}] [expr {$eo + 0.18}] [expr {$yenb + 0.15}]
-    rect metal2 2.0 [expr {$yenb - 0.15}] [dict get $en ox] [expr {$yenb + 0.15}]
+    v12 $eo $yenb
+    rect metal2 2.0 [expr {$yenb - 0.15}] $eo [expr {$yenb + 0.15}]
+    taprow n [expr {$enbx + 1.0}] [expr {$yI + 1.6}] [expr {[dict get $bf ox] + 1.0}]
     taprow n [expr {$hl - 0.5}] $yt [expr {[dict get $bf ox] + 1.0}]
     rect nwell [expr {$hl - 1.0}] [expr {$yn + 2.0}] [expr {[dict get $bf ox] + 1.5}] [expr {$yt + 0.8}]
 
@@ -326,7 +361,7 @@ proc afe {k} {
     # trunks
     set yend [expr {$yt + 0.5}]
     rect metal4 [lindex $vss 0] 0.5 [lindex $vss 1] $yend
-    rect metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] [expr {$yH2 - 0.2}]
+    rect metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] [expr {$yH - 0.2}]
 
     # ports, in the schematic's order, and probed inner nets
     set pins {}
@@ -337,11 +372,11 @@ proc afe {k} {
     lassign [dict get $sb sel] sx sy
     lappend pins [list SEL metal1 $sx [expr {$sy - 0.15}] [expr {$sx + 0.5}] [expr {$sy + 0.15}] 4 signal]
     lappend pins [list CT metal2 [expr {$xct - 0.2}] $yi [expr {$xct + 0.2}] [expr {$yi + 1.0}] 5 signal]
-    lappend pins [list STEM metal3 0 [expr {$yN + 4.6}] 1.0 [expr {$yP - 0.4}] 6 signal]
-    lappend pins [list REF metal3 [expr {$W - 1.0}] [expr {$yN + 0.2}] $W [expr {$yN + 4.2}] 7 signal]
+    lappend pins [list STEM metal3 0 [lindex $stem 0] 1.0 [lindex $stem 1] 6 signal]
+    lappend pins [list REF metal3 [expr {$W - 1.0}] [lindex $ref 0] $W [lindex $ref 1] 7 signal]
     set ox [dict get $bf ox]
     lappend pins [list OSC metal1 [expr {$ox - 0.13}] [expr {$yn + 2.5}] [expr {$ox + 0.13}] [expr {$yn + 3.0}] 8 signal]
-    lappend pins [list DRV metal4 $xL [expr {$yN - 4.6}] [expr {$xL + 2.0}] [expr {$yN - 2.6}]]
+    lappend pins [list DRV metal4 $xL [expr {$yNb - 2.1}] [expr {$xL + 2.0}] [expr {$yNb - 0.1}]]
     lappend pins [list VDDI metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] 5.0]
     lassign [dict get $tr n] nx ny
     lappend pins [list $::nlabel metal2 [expr {$nx - 0.16}] [expr {$ny - 0.16}] [expr {$nx + 0.16}] [expr {$ny + 0.16}]]
