@@ -1,22 +1,25 @@
-* trigloop: osavia_trig in the product's relaxation loop (block bench)
-* OUT -> kit inverters sky130_fd_sc_hd__inv_2 then __inv_8 (stand-in for osavia_drv, same supply)
-* -> 47 kOhm -> IN, C0 = 1 nF from IN to VSS, 5 pF on the resistor's driven end (pad and lead).
-* The loop inverts once: IN low -> OUT high -> DRV high charges C0 up to VSPH, then down to VSPL.
-* Expected period 1.386*R*C0 = 65 us at VSPL/VSPH = VDD/3, 2VDD/3.
-* Figures: period_us (mean of 8 periods after 2 settling periods), duty_pct (DRV high, from the
-* integral of v(drv) over the same 8 whole periods), i_trig_ua (the trigger's own supply current,
-* mean over the same whole periods, read from its own 0 V ammeter on the common supply).
+* trigloop: osavia_trig in a 47 kOhm relaxation loop, its period, duty and own supply current
 .include ../circuits/osavia_trig.spice
 .param rloop=47k c0=1n
 
 Vdd  vdd  0 {vdd}
+* the trigger's own ammeter
 Vit  vdd  vddt 0
 Xdut in out vddt 0 osavia_trig
+* kit inverters stand in for osavia_drv
 Xi1  out 0 0 vdd vdd mid sky130_fd_sc_hd__inv_2
 Xi2  mid 0 0 vdd vdd drv sky130_fd_sc_hd__inv_8
 Cdrv drv 0 5p
 Rl   drv in {rloop}
 C0   in 0 {c0}
+
+* osavia_trig wire loads, estimated until drawn
+Cwn xdut.n 0 3f
+Cwx xdut.x 0 4f
+Cwy xdut.y 0 3f
+Cwp xdut.p 0 2f
+Cwo out 0 3f
+
 .ic v(in)=0
 
 .csparam vsup={vdd}
