@@ -1,8 +1,8 @@
 # osavia_afe: the analog top drawn flat from the kit's device generators
 # Run from build/: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../layout/osavia_afe.tcl
 
-# fingers of each of the trigger's M1..M6
-set k 1
+# fingers of each of the trigger's M2..M6 (M1: twice as many strings of two)
+set k 2
 # label of the trigger's core node, so that the extraction names it as the schematic's xtrig/N
 set nlabel xtrig_n
 set here [file dirname [file normalize [info script]]]

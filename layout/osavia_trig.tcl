@@ -1,4 +1,4 @@
-# osavia_trig: Dokic trigger, k single fingers for each of M1..M6, drawn by proc trigger
+# osavia_trig: Dokic trigger, M2..M6 as k single fingers, M1 as 2k strings of two, drawn by proc trigger
 
 proc trigger {x0 y0 k} {
     # PMOS row below (pads up, strips down), NMOS row above (pads down, strips up)
@@ -9,13 +9,14 @@ proc trigger {x0 y0 k} {
     set nsvt sky130_fd_pr__nfet_01v8
     set psvt sky130_fd_pr__pfet_01v8
 
-    # columns: NMOS group, PMOS group, gate net, NMOS left/right nets, PMOS left/right nets
+    # columns: NMOS type, size, count, fingers, strip nets; PMOS the same; gate net.
+    # M1 is drawn as two-finger devices whose middle strip is the inner node of a series string.
     set cols [list \
-        [list $nlvt {w 0.42 l 1.2} $k  $plvt {w 0.42 l 0.71} $k  IN  VSS X    VDDI Y] \
-        [list $nlvt {w 0.42 l 0.35} $k $plvt {w 0.42 l 0.35} $k  IN  X   N    Y    N] \
-        [list $nlvt {w 0.42 l 0.72} $k $plvt {w 0.42 l 0.35} $k  N   X   VDDI Y    VSS] \
-        [list $nsvt {w 0.42 l 0.15} 1  $psvt {w 0.84 l 0.15} 1   N   VSS P    VDDI P] \
-        [list $nsvt {w 1 l 0.15} 1     $psvt {w 2.5 l 0.15} 1    P   VSS OUT  VDDI OUT]]
+        [list $nlvt {w 0.42 l 1.2} [expr {2 * $k}] 2 {VSS - X}  $plvt {w 0.42 l 0.71} $k 1 {VDDI Y}  IN] \
+        [list $nlvt {w 0.42 l 0.35} $k 1 {X N}       $plvt {w 0.42 l 0.35} $k 1 {Y N}     IN] \
+        [list $nlvt {w 0.42 l 0.72} $k 1 {X VDDI}    $plvt {w 0.42 l 0.35} $k 1 {Y VSS}   N] \
+        [list $nsvt {w 0.42 l 0.15} 1 1 {VSS P}      $psvt {w 0.84 l 0.15} 1 1 {VDDI P}   N] \
+        [list $nsvt {w 1 l 0.15} 1 1 {VSS OUT}       $psvt {w 2.5 l 0.15} 1 1 {VDDI OUT}  P]]
 
     # line levels: NMOS lines above the row, PMOS lines below it (m2); rails in m1
     set lev [dict create N 1 P 2 X 3 Y 3 VDDI 4 VSS 4 OUT 5]
@@ -25,17 +26,18 @@ proc trigger {x0 y0 k} {
     set straps {}
     set ci 0
     foreach c $cols {
-        lassign $c nt na nk pt pa pk gate nl nr pl pr
+        lassign $c nt na nk nnf nnets pt pa pk pnf pnets gate
         set xstart $x
-        set nw [lindex [devsize $nt {*}$na nf 1 topc 0 botc 1] 2]
-        set pw [lindex [devsize $pt {*}$pa nf 1 topc 1 botc 0] 2]
+        set nw [lindex [devsize $nt {*}$na nf $nnf topc 0 botc 1] 2]
+        set pw [lindex [devsize $pt {*}$pa nf $pnf topc 1 botc 0] 2]
         set ngate {}; set pgate {}
         set xn $x
         for {set i 0} {$i < $nk} {incr i} {
             set xn [expr {$xn + $nw}]
-            set d [dev $xn $yN $nt {*}$na nf 1 topc 0 botc 1]
-            lappend ngate [lindex [dict get $d gb] 0]
-            foreach s [dict get $d sd] net [list $nl $nr] {
+            set d [dev $xn $yN $nt {*}$na nf $nnf topc 0 botc 1]
+            lappend ngate {*}[dict get $d gb]
+            foreach s [dict get $d sd] net $nnets {
+                if {$net eq "-"} continue
                 set lv [dict get $lev $net]
                 if {$net eq "VSS"} {set lv 6}
                 trigstrip $s up [expr {$yN + 2.05 + $lv * $pitch}] $net $lv spans
@@ -45,9 +47,10 @@ proc trigger {x0 y0 k} {
         set xp $x
         for {set i 0} {$i < $pk} {incr i} {
             set xp [expr {$xp + $pw}]
-            set d [dev $xp $yP $pt {*}$pa nf 1 topc 1 botc 0]
-            lappend pgate [lindex [dict get $d gt] 0]
-            foreach s [dict get $d sd] net [list $pl $pr] {
+            set d [dev $xp $yP $pt {*}$pa nf $pnf topc 1 botc 0]
+            lappend pgate {*}[dict get $d gt]
+            foreach s [dict get $d sd] net $pnets {
+                if {$net eq "-"} continue
                 set lv [dict get $lev $net]
                 if {$net eq "VDDI"} {set lv 6}
                 trigstrip $s dn [expr {$yP - 2.05 - $lv * $pitch}] $net $lv spans
