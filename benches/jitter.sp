@@ -26,17 +26,6 @@ Cstem stem 0 5p
 Cref ref 0 5p
 Xff clk osc 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-* osavia_trig wire loads, estimated until the macro is drawn; the extraction carries its own
-Cwn xdut.xtrig.n 0 3f
-Cwx xdut.xtrig.x 0 4f
-Cwy xdut.xtrig.y 0 3f
-Cwp xdut.xtrig.p 0 2f
-Cwo xdut.trig 0 3f
-Cwnr xramp.xtrig.n 0 3f
-Cwxr xramp.xtrig.x 0 4f
-Cwyr xramp.xtrig.y 0 3f
-Cwpr xramp.xtrig.p 0 2f
-Cwor xramp.trig 0 3f
 
 * approach-side states: N high below VSPH, N low above VSPL
 .options itl1=1000
