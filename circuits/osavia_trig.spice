@@ -1,12 +1,12 @@
 * osavia_trig: Dokic Schmitt trigger with two output inverters, OUT the inverse of IN
 .subckt osavia_trig IN OUT VDDI VSS
 
-* core devices are fingers of W = 0.42 um, two of each, so that every one stays in the same model
-* bin; two fingers halve the core's noise power, and speed the fold, at twice the current
+* core: fingers of W = 0.42 um at each device's L, so that all stay in one model bin; two fingers
+* of each halve the core's noise power and speed the fold, for twice the current
 
 * upper switching point
 * M1 input: four strings of two in series, W/L 0.35 a finger, 0.60 of M3's for VSPH 1.2 V;
-* the gate sits on CT, so its area is free: four times the gate cuts M1's flicker fourfold
+* the gate sits on CT, so its area is free: four times the gate cuts M1's flicker power fourfold
 XM1a S1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1b X IN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1c S2 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
