@@ -37,6 +37,10 @@ build/osavia_afe.gds: $(LAYOUT_SRC)
 recorded: build
 	python3 scripts/recorded.py
 
+# Seeded transient check of the jitter estimate, at the three corners (about 3 CPU-minutes each).
+jitter-tran: build
+	for c in tt ss_cold ff_hot; do signoff sim signoff/osavia.toml jitter_tran --corner $$c || exit 1; done
+
 run: build
 	signoff sim signoff/osavia.toml whole --corner tt
 

@@ -1,7 +1,10 @@
 Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {rstem}
 * The sequencer shares the macro's supply path: the fixture's 1 Ohm (board trace, and package and
 * bond wire of a shared VDD pin) between the ideal source and node vdda_r, which feeds the macro
-* through its ammeter. VSS is the package's ground paddle and is taken as ideal. At each rising
+* through its ammeter, and a package inductance lpkg that carries the sequencer's current. Its
+* drop lpkg di/dt is applied as an equivalent current through the 1 Ohm (Bpkg), since the fixture
+* has no series element to insert; the macro's own current through lpkg is not modelled. VSS is
+* the package's ground paddle and is taken as ideal. At each rising
 * clock edge the sequencer draws a pulse of iseq peak, 0.3 ns up, 10 ps flat, 0.7 ns down: 2 pC at
 * 4 mA, 20 uA mean, about 80 flip-flops at 10 MHz (37 uW, review R11). iseq = 0 keeps the source
 * and its breakpoints, so both runs take the same time steps around each clock edge.
@@ -10,7 +13,7 @@ Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {
 * ripple_*_mv: peak-to-peak of VDD (vdda_r) and of the gated rail VDDI over 1 us in the middle of
 * the first measured half-period of each window, where the drive holds still (_ref: reference
 * window, which also shows that the pulses are still resolved at the end of the run).
-.param rstem=10k iseq=4m
+.param rstem=10k iseq=4m lpkg=0
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}
 .param tmax={min(min(tper_s,tper_r)/1600, 43.3n)}
@@ -18,6 +21,10 @@ Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {
 .include channels.inc
 
 Iseq vdda_r 0 PULSE(0 {iseq} 50n 0.3n 0.7n 10p 100n)
+* sequencer current as a voltage (1 V per A), and the package inductance's drop as a current
+Iseqc 0 iseqv PULSE(0 {iseq} 50n 0.3n 0.7n 10p 100n)
+Rseqc iseqv 0 1
+Bpkg vdda_r 0 I = {lpkg}*ddt(v(iseqv))
 
 .save v(vdda_r) v(xdut.vddi)
 .csparam tper_s_c={tper_s} tper_r_c={tper_r}

@@ -1,0 +1,433 @@
+Osavia design review
+====================
+
+The plan was reviewed twice before and during the design, by readers who had no part in it. Each
+finding below is a case that failed on paper or in a short run, with its severity, the fix (or the
+reason for none) and the test or run that now covers it. Findings R1 to R11 come from the review of
+the plan, P1 to P3 from the second review of the plan, and J1 to J3 and R12 to R24 from the review
+of the first circuit and of the revised jitter method.
+
+Severity: *high* means a locked row of the specification fails without the fix, *medium* means a
+budget or a figure is misjudged, *low* means the design works but a bench or a document misleads.
+
+Figures are from the schematic unless marked *extracted*. Every command is run from the project's
+root.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - A header of 25 Ohm at L = 0.15 um needs 200..280 um of high-threshold PMOS, which leaks
+       200..400 nA at ff_hot, so off_current (100 nA) fails.
+     - high
+     - Header pfet_01v8_hvt 500/0.5 um: 23.9 Ohm at ss_cold, 0.05 nA at ff_hot.
+     - bench hdr; rows hdr_ron, hdr_leak, off_current
+   * - R2
+     - Switch on-resistance of 35 Ohm over the whole swing is out of reach at mid-rail, and a
+       standard-threshold PMOS gate leaks 0.3..1 uA at ff_hot (1.7..5 % at 200 kOhm).
+     - high
+     - Ron held at the rails only; PMOS high-threshold at L = 0.25 um, 280 um.
+     - bench sw; rows sw_ron_n, sw_ron_p, sw_leak_n, sw_leak_p, ratio_10k, ratio_200k
+   * - R3
+     - Jitter taken as noise over slew misses that an early crossing also shortens the next half;
+       the held .noise point can settle on the wrong branch.
+     - medium
+     - Sensitivity-weighted period formula; hysteresis >= 0.45 V; .nodeset on the approach side,
+       and the jitter bench fails on the wrong state.
+     - bench jitter; rows jitter, trig_hyst, trig_vsph, trig_vspl
+   * - R4
+     - The kit's GPIO analog path puts about 150 Ohm in series with a pad (+1.35 % at 10 kOhm),
+       which a C-only extraction cannot see.
+     - medium
+     - STEM, REF and CT on direct analog pads; the datasheet states the allowed pad resistance.
+     - recorded run R4 (below)
+   * - R5
+     - A 10 MHz sequencer on the same supply snaps the crossings to clock edges.
+     - medium
+     - The macro's VDD is its own pin; the benches read that pin alone.
+     - recorded run R5 (below); benches/fixture.inc
+   * - R6
+     - Trapezoidal integration error (about 0.06 % a half-period) is as large as the mismatch
+       row's sigma.
+     - medium
+     - reltol 1e-5 and steps of 1/1600 of the shorter period; 8 periods averaged after 2.
+     - step-halving run in doc/design-notes.md; row ratio_mismatch
+   * - R7
+     - A shorted stem runs the loop at 4.5..15 MHz, which aliases through a two-flop synchroniser
+       into a plausible reading; peaks of 12..50 mA.
+     - high
+     - OSC-clocked window marker in the sequencer; drive path metal for 25 mA.
+     - recorded run R7 (below); logic bench (not built yet)
+   * - R8
+     - An open stem hangs the skip phase; an open Rref reads as an open stem; a wrapping counter
+       reads 1.3 MOhm as 118 kOhm; rst_n and start unsynchronised.
+     - high
+     - Timeout in every wait state, flags naming the channel, saturating counters (doc/sequencer.md).
+     - logic bench (not built yet)
+   * - R9
+     - The Dokic thresholds are not ratiometric: 10 mV of supply change between the windows costs
+       0.5..1.1 %.
+     - medium
+     - Low-threshold input PMOS; interleave parameter in the sequencer; the datasheet bounds the
+       supply change within a reading.
+     - recorded run R9 (below); model sweep (not built yet)
+   * - R10
+     - The unselected lead's capacitance adds to C0 through its resistor: 0.1 % per pF of STEM
+       capacitance beyond REF's.
+     - medium
+     - Datasheet: leads matched within 3 pF.
+     - recorded run R10 (below)
+   * - R11
+     - The sequencer is in no power budget and would break the 100 nA idle row if counted.
+     - low
+     - The power and idle benches read the macro's VDD alone; the sequencer has its own figures.
+     - benches power.sp and idle.sp; flow power figure (not built yet)
+   * - P1
+     - The reference range check (0.8..1.25 of nominal) rejects parts whose analog rows pass.
+     - high
+     - Reference window 0.65..1.85 of the nominal 88,700 counts (doc/sequencer.md).
+     - logic bench (not built yet)
+   * - P2
+     - The unselected REF PMOS is held off only to the logic rail when SEL comes from 1.71 V.
+     - medium
+     - SEL buffered by two inverters on VDDI.
+     - row ratio_200k_logic_low
+   * - P3
+     - A 2^15-clock timeout is shorter than the 64-period window, so every default reading times
+       out.
+     - high
+     - Skip states 2^15 clk, counting windows 2^19 clk (doc/sequencer.md).
+     - logic bench (not built yet)
+   * - J1
+     - The first jitter method held the trigger 5 mV before each threshold, where the gain CT->N is
+       only 1.7 V/V at VSPH, and its figure moved with that choice (0.141 % at 5 mV, 0.078 % at
+       0.3 mV, tt); a seeded transient spread the crossings six times less.
+     - high
+     - The revised method (fold from an ideal source, hold within 0.1 mV of it, noise band-limited
+       to 1/(4 t_d)); the 5 mV figure stays printed under a name no row uses.
+     - bench jitter; ``make jitter-tran``
+   * - J2
+     - Each rising DRV edge draws an 11.5 mA peak through the header and VDDI dips from 1.80 to
+       1.54 V for 2 ns (tt). No false edge follows.
+     - low
+     - A MOS capacitor of about 100 pF on VDDI in the layout.
+     - row vddi_dip of signoff/osavia_afe.toml, on the extraction
+   * - J3
+     - The held estimate did not follow a resized core: a single wide device read unlike six
+       fingers of the same total width, and the trigger bench's delay from a static point read
+       through 1 kOhm was as erratic.
+     - medium
+     - The core is widened by repeating fingers of one width; the static points come from an
+       ideal source.
+     - bench jitter; bench trig; rows ratio_10k, jitter
+   * - R12
+     - Even at its best hold the first method read 0.085 % at tt and 0.12 % at ss_cold, and the
+       flicker of M1 and M3 moves with no hold.
+     - medium
+     - Superseded by R19 and R20; margin from the core's width, whose noise power falls as 1/k.
+     - row jitter at every corner
+   * - R13
+     - A trigger budget of 8 uA allows too narrow a core for the jitter row.
+     - medium
+     - Trigger current at most 45 uA at tt, set by power_10k; the 15 uW stretch at 200 kOhm is
+       given up and printed as missed.
+     - rows power_10k, power_200k (stretch); bench trigloop
+   * - R14
+     - With osavia_afe drawn, the system benches simulate the extraction, so a patch to a leaf's
+       SPICE cannot fail ratio_10k and the fault would not be caught.
+     - low
+     - The circuit fault is aimed at the driver's own block row.
+     - fault drv_min_width on row drv_rout
+   * - R15
+     - The first transient cross-check could not fail, and 40 crossings give the spread to 11 %
+       only.
+     - low
+     - The transient checks the row's .noise figure at each corner with 100 crossings a threshold.
+     - ``make jitter-tran``
+   * - R16
+     - A drawn top listed alone cannot resolve its leaves' subcircuits, so LVS fails.
+     - low
+     - signoff/osavia_afe.toml lists the leaves with no layout.
+     - ``signoff run signoff/osavia_afe.toml``
+   * - R17
+     - The 20 ns trigger-to-driver aim contradicts the measured trigger; with the layout's route
+       terms ratio_10k would read about 2.35 %.
+     - medium
+     - Trigger budget stated as ratio_10k <= 2.2 % at every corner on the extraction; the 20 ns
+       aim stays listed as missed.
+     - row ratio_10k on the extraction; signoff/pending, budget_trig_delay
+   * - R18
+     - LVS refuses ideal elements, so the estimated wire loads must leave the leaves, and the block
+       benches would run without them.
+     - low
+     - The block benches add the drawn macro's extracted loads themselves.
+     - benches drv, sw, hdr
+   * - R19
+     - A static point read through 1 kOhm is moved by the gate-drain kick of M2 and M4 (-1.8 to
+       +0.1 mV against a true 0.29 mV), and the hold and the noise density drift with it.
+     - medium
+     - Fold from an ideal-source ramp from the approach side; hold within 0.1 mV of it; t_d from a
+       noiseless ideal-source ramp at the corner's 200 kOhm slew.
+     - bench jitter (prints the fold, t_d and the hold); bench trig
+   * - R20
+     - With the transient carrying the figure, the row would no longer be an estimate from .noise,
+       and the two methods gave opposite verdicts.
+     - medium
+     - The row's figure is .noise at N integrated to B = 1/(4 t_d) over the gain at 50 Hz.
+     - row jitter at every corner
+   * - R21
+     - 100 crossings a threshold at three corners cost over two CPU-hours, past a run's time limit
+       and CI's aim.
+     - low
+     - The transient is a recorded make target, repeated whenever the core is resized.
+     - ``make jitter-tran``
+   * - R22
+     - A deck with the trigger alone simulates its schematic, so a row marked extracted would be
+       schematic.
+     - medium
+     - The jitter bench instantiates the macro, CT held through 200 kOhm and 1 nF, and probes
+       xdut.xtrig.n.
+     - row jitter, reported on the extraction
+   * - R23
+     - Noise injected only at N leaves out the X-side white noise of M1 and M3 (4.7 % of the
+       density), so the transient reads up to 6 % low.
+     - low
+     - The density is taken at the hold next to the fold; the .noise figure, which has every
+       source, is the row's.
+     - ``make jitter-tran``
+   * - R24
+     - 100 crossings give sigma to about 7 % a threshold, and a seed could be chosen to suit.
+     - low
+     - Fixed seed in the deck, crossing count printed, agreement judged within the sampling error.
+     - ``make jitter-tran``
+
+Block runs for R1, R2 and R3
+----------------------------
+
+Each command was run once on the schematic of the first circuit, on 2026-12-25, and the figures
+are as it printed them.
+
+**R1, header** (benches/hdr.sp, EN through a kit buf_2 on a 1.71 V logic rail). Commands:
+``signoff sim signoff/osavia.toml hdr --corner ss_cold`` and ``--corner ff_hot``.
+
+=============================================  =======  ======  ================
+figure                                         ss_cold  ff_hot  budget
+=============================================  =======  ======  ================
+ron_ohm (VDD - VDDI per mA, 1 mA drawn)        23.9     19.4    <= 30 at ss_cold
+leak_na (EN low, VDDI at 0 V, transient)       0.013    0.050   <= 60 at ff_hot
+tau_dis_us (C0 = 1 nF from 1.2 V)              0.78     0.70    <= 2
+dis_leak_na (CT at 1.2 V, EN high)             0.0012   0.011   <= 2 at ff_hot
+=============================================  =======  ======  ================
+
+The leakage is three orders under the review's estimate, which read the hd Liberty's leakage of a
+1 um high-threshold PMOS at ff, 100 C and 1.95 V. The kit's ngspice models at ff and 70 C give a
+far smaller off current for this 500/0.5 um device, so on-resistance, not leakage, sizes the
+header.
+
+**R2, switch pair** (benches/sw.sp, each figure printed for both gates, which agree to four
+digits). Commands: ``signoff sim signoff/osavia.toml sw --corner ss_cold`` and ``--corner ff_hot``.
+
+=============================================  ===============  ===============  ================
+figure                                         ss_cold          ff_hot           budget
+=============================================  ===============  ===============  ================
+ron_n_ohm (NMOS passing 0 V, 100 uA)           18.9             22.1             <= 35 at ss_cold
+ron_p_ohm (PMOS passing VDD, 100 uA)           24.0             17.6             <= 35 at ss_cold
+leak_n_na (DRV low, pad at 0.6 and 1.2 V)      0.0004..0.0009   0.30..0.77       <= 10 at ff_hot
+leak_p_na (DRV high, pad at 0.6 and 1.2 V)     0.0005..0.0007   0.0003..0.0011   <= 60 at ff_hot
+=============================================  ===============  ===============  ================
+
+**R3, trigger** (benches/trig.sp, static points from an ideal source, OUT loaded by 30 fF), on
+the two-finger trigger. Commands: ``signoff sim signoff/osavia.toml trig --corner tt`` (and
+``ss_cold``, ``ff_hot``).
+
+===============================================  =======  =======  =======  =========================
+figure                                           tt       ss_cold  ff_hot   budget
+===============================================  =======  =======  =======  =========================
+vsph_v                                           1.2005   1.1339   1.2317   1.2 at tt, within 0.15 V
+vspl_v                                           0.5930   0.5303   0.6621   0.6 at tt, within 0.15 V
+hyst_v                                           0.6076   0.6037   0.5696   >= 0.45
+vsph_frac                                        0.667    0.663    0.652    <= 0.80
+delay up / down at 60 mV/us (ns)                 30 / 29  93 / 70  22 / 23  20 with the driver: missed
+trigloop i_trig_ua                               14.1     8.0      21.2     <= 45 at tt
+===============================================  =======  =======  =======  =========================
+
+Jitter estimate and its transient check
+---------------------------------------
+
+The row's figure (bench jitter) is an estimate from .noise. At each threshold the fold is found
+on an osavia_afe instance by an ideal-source ramp from the approach side, t_d comes from a
+noiseless ramp at the corner's own 200 kOhm slew, a second instance is held 0.05 mV before the
+fold through 200 kOhm and 1 nF, and the .noise output at its core node N is integrated from 50 Hz
+to B = 1/(4 t_d) and divided by the gain CT->N at 50 Hz. Both instances are the macro, so on
+signoff's run the figure comes from the extraction. On the schematic (two-finger trigger) the deck
+printed:
+
+==========================================  ===============  ===============  ===============
+figure                                      tt               ss_cold          ff_hot
+==========================================  ===============  ===============  ===============
+fold VSPH / VSPL (V)                        1.1998 / 0.5931  1.1327 / 0.5307  1.2310 / 0.6621
+t_d up / down (ns)                          89.0 / 81.8      290.9 / 202.1    62.0 / 63.6
+B up / down (MHz)                           2.81 / 3.06      0.86 / 1.24      4.03 / 3.93
+gain CT->N up / down (V/V)                  25.7 / 33.8      22.2 / 26.5      35.0 / 48.3
+sigma up / down (mV)                        0.104 / 0.066    0.100 / 0.077    0.108 / 0.061
+period_jitter_pct                           0.0219           0.0228           0.0233
+period_jitter_5mv_pct (first method)        0.122            0.163            0.112
+==========================================  ===============  ===============  ===============
+
+The seeded transient (``make jitter-tran``, bench jitter_tran, trigger alone with its estimated
+wire loads, seed 1, 100 crossings a threshold in 2 us windows from the held state) injects at N a
+trrandom current of the white density that .noise gives at the hold and adds the flicker part
+quasi-statically. It took about 3 CPU-minutes a corner.
+
+==========  =========================  =====================  ======================  =====
+corner      spread up / down (ns)      transient period (%)   .noise period (%)       ratio
+==========  =========================  =====================  ======================  =====
+tt          27.95 / 24.37              0.0256                 0.0219                  1.17
+ss_cold     40.00 / 33.40              0.0292                 0.0228                  1.28
+ff_hot      27.51 / 18.35              0.0275                 0.0232                  1.18
+==========  =========================  =====================  ======================  =====
+
+The two do not agree within the transient's sampling error (about 7 %): the transient reads 17
+to 28 % higher. We looked for the cause before going on. The injected noise is the right size
+(2 mV before the fold the transient's rms at N was 1.698 mV against 1.688 mV from the ac
+response). With the injected current scaled to a tenth the crossings stay linear, and the white
+spread is still 1.32 to 1.47 times the band-limited estimate, on this trigger and on the first one
+alike. So the crossing responds to noise up to about twice B = 1/(4 t_d): with B = 1/(2 t_d) the
+.noise figure reads 0.0251, 0.0258 and 0.0263 %, within 2 and 4 % of the transient at tt and
+ff_hot and 13 % under it at ss_cold. The X-side noise that the transient leaves out (R23) would
+make it read low, not high. The row keeps the specified band, and the larger, transient figure
+still meets the 0.05 % limit with 42 % margin at its worst corner (ss_cold).
+
+Sizing attempts for the jitter margin (J3, R13, R17), trigger current from bench trigloop and
+ratio_10k at ss_cold on the schematic with the trigger's wire loads:
+
+============================================  ==========================  ============  =========
+trigger                                       jitter % tt / ss / ff       ratio_10k ss  i_trig tt
+============================================  ==========================  ============  =========
+first circuit, one finger each                0.0337 / 0.0323 / 0.0384    1.79 %        7.1 uA
+attempt 1: two fingers of each of M1..M6      0.0246 / 0.0243 / 0.0265    1.59 %        14.3 uA
+attempt 2 (kept): M1 as four strings of two   0.0219 / 0.0228 / 0.0233    1.61 %        14.1 uA
+============================================  ==========================  ============  =========
+
+The first circuit's figures in this table come from an earlier state of the revised deck (2 ns
+steps for t_d, B rounded to the sweep's grid). One finger met the row but left only about 15 %
+margin on the transient's figure. Flicker of M1 and M3 is about 70 % of the noise power at VSPH;
+M1's gate sits on CT, so four strings of two in series quadruple its gate area at the same W/L,
+while a larger M3 would load N.
+
+Recorded runs
+-------------
+
+``make recorded`` (scripts/recorded.py) runs the crossings and the recorded cases below, two
+``signoff sim`` runs at a time, one thread each, and writes its table to build/recorded. Each case
+is one deck with one fault parameter whose neutral value gives the same deck without the fault,
+so each figure stands beside its own no-fault figure. The figures below are from the schematic of
+the first circuit (the single-finger trigger, before the layout key), run on 2026-12-25 in about
+61 CPU-minutes. Commands are ``signoff sim signoff/osavia.toml BENCH --corner C --samples 0 --at ...``.
+
+===========  =================================================  =======  ==========================  =================
+case         bench and setting                                  corner   figure with the fault       without
+===========  =================================================  =======  ==========================  =================
+R4           rec_pad, rpad=150, 10 kOhm                         tt       err_pct 2.186 %             0.864 %
+R4           rec_pad, rpad=150, 10 kOhm                         ss_cold  err_pct 3.133 %             1.794 %
+R4           rec_pad, rpad=150, 10 kOhm                         ff_hot   err_pct 2.104 %             0.717 %
+R5           rec_supply_clock, iseq=4e-3, 10 kOhm               tt       err_pct 0.8594 %            0.8559 %
+R5           rec_supply_clock, iseq=4e-3, 100 kOhm              tt       err_pct 0.0093 %            -0.0010 %
+R7           rec_short, tie=1 (STEM to CT)                      ss_cold  4.41 MHz, 3.05 mA, 6.3 mA   65.7 kHz at 10 kOhm
+R7           rec_short, tie=1 (STEM to CT)                      ff_hot   9.37 MHz, 5.15 mA, 10.5 mA  79.2 kHz at 10 kOhm
+R7           rec_short, tie=2 (STEM to VSS)                     ss_cold  no oscillation, 8.6 mA
+R7           rec_short, tie=2 (STEM to VSS)                     ff_hot   no oscillation, 14.1 mA
+R9           rec_step, dvsup=+10e-3 / -10e-3, 10 kOhm           tt       0.8786 % / 0.8448 %         0.8626 %
+R9           rec_step, dvsup=+10e-3 / -10e-3, 200 kOhm          tt       -0.0443 % / -0.0769 %       -0.0580 %
+R10          rec_lead, clead=30e-12, 10 kOhm / 200 kOhm         tt       -1.978 % / -2.643 %         0.864 % / -0.057 %
+R10          rec_lead, clead=30e-12, 10 kOhm / 200 kOhm         ss_cold  -1.056 % / -2.754 %         1.794 % / -0.180 %
+===========  =================================================  =======  ==========================  =================
+
+For R7 the figures are the loop's frequency, the macro's mean and peak supply current; the
+no-fault run is ``--at tie=0 --at tset=30e-6 --at twin=120e-6``.
+
+- **R4.** 150 Ohm in series with STEM and REF costs 1.32 to 1.39 points at 10 kOhm, as estimated,
+  and takes ss_cold over the 3 % limit (3.13 %). STEM, REF and CT stay on direct analog pads.
+- **R5.** A 4 mA, 1 ns current pulse at each rising edge of a 10 MHz clock, through the fixture's
+  shared 1 Ohm supply path with VSS ideal, gives 3.96 mV peak-to-peak on VDD and 3.1 mV on VDDI,
+  and moves the ratio by 0.0035 points at 10 kOhm and 0.010 at 100 kOhm (0.0009 and
+  0.0026 %/mV of ripple). That is about a hundred times under the review's 0.15..0.22 %/mV. The
+  1 ns pulse is short against the trigger's 30 to 160 ns regeneration; package inductance and VSS
+  bounce were not modelled, so the case is not closed for a slower disturbance, and the macro's VDD
+  stays its own pin.
+- **R7.** With STEM tied to CT the loop runs at 4.4 and 9.4 MHz, inside the sequencer bench's
+  planned 2..16 MHz sweep. The switch's high-threshold PMOS saturates at 4 to 14 mA, so the
+  short-circuit current stays under the 25 mA that the drive path's metal is sized for. STEM tied to
+  VSS stops the loop and draws a steady 8.6 to 14.1 mA until the sequencer's timeout.
+- **R9.** A 10 mV step of VDD at SEL's fall moves the ratio by 0.014 to 0.019 points
+  (0.0014..0.0019 %/mV), thirty to sixty times under the review's estimate: the crossings show VSPH
+  tracking 0.60..0.64 V/V of the supply against 0.67 for a ratiometric threshold, and the
+  trigger's delay partly offsets the rest.
+- **R10.** 30 pF more on STEM moves the ratio by -2.84 and -2.59 points at tt (-0.086..-0.095 %/pF),
+  as estimated. The datasheet will ask for STEM and REF leads matched within 3 pF.
+
+Crossings
+---------
+
+Each block's shortest bench (trig, trigloop, drv, sw, hdr, buf) was run once at the crossings
+that the specification's ranges allow, by ``make recorded`` (``python3 scripts/recorded.py
+crossings``), on the schematic of the first circuit. Supply and temperature are set with one
+``--at`` flag each (``--corner ss_cold --at vdd=1.71 --at temp=70``). ``signoff sim`` sets no
+corner's res and cap from the command line, so the passives-against-transistors crossings run from
+a scratch configuration that the script writes into build/recorded (it includes
+signoff/osavia.toml and adds the corners ss_rc_low and ff_rc_high). Their figures equal those of
+ss_cold and ff_hot to every printed digit, since no block holds a kit resistor or capacitor.
+
+=====================  ==============  ==============  ===============  ===============  ===========  ===========
+figure                 ss 1.71 V 70 C  ff 1.71 V 70 C  ss 1.89 V -20 C  ff 1.89 V -20 C  tt -20 C     tt 70 C
+=====================  ==============  ==============  ===============  ===============  ===========  ===========
+trig vsph (V)          1.136           1.120           1.249            1.255            1.203        1.191
+trig vspl (V)          0.563           0.609           0.575            0.623            0.574        0.611
+trig hyst (V)          0.574           0.512           0.674            0.633            0.629        0.580
+trigloop period (us)   66.4            58.6            71.0             66.0             69.3         63.5
+trigloop current (uA)  4.3             8.0             6.2              11.4             7.2          7.1
+drv_rout, worst (Ohm)  26.1            23.5            22.5             18.9             21.8         22.4
+sw ron n / p (Ohm)     24.2 / 24.6     23.3 / 20.4     17.3 / 19.8      12.5 / 16.9      16.0 / 19.8  21.5 / 20.6
+sw leak n, worst (nA)  0.124           0.768           0.0007           0.0034           0.0012       0.283
+sw leak p, worst (nA)  0.0008          0.0008          0.0007           0.0007           0.0006       0.0006
+hdr ron (Ohm)          26.7            23.4            18.9             16.4             19.5         22.5
+hdr leak (nA)          0.016           0.018           0.041            0.047            0.025        0.028
+hdr tau_dis (us)       0.97            0.85            0.62             0.55             0.64         0.82
+buf high (V)           1.71            1.71            1.89             1.89             1.8          1.8
+buf disabled (nA)      0.002           0.020           0.002            0.002            0.002        0.005
+=====================  ==============  ==============  ===============  ===============  ===========  ===========
+
+Every block works at every crossing and every project block row is met. The smallest margins are
+the header at 26.7 of 30 Ohm and the driver at 26.1 of 35 Ohm (ss, 1.71 V, 70 C), and the
+hysteresis at 0.512 V against 0.45 V (ff, 1.71 V, 70 C).
+The trigger figures in this table are from the first, single-finger trigger.
+
+Second review of the plan
+-------------------------
+
+**P1, reference range.** Thresholds within their 0.15 V budget at 1.71..1.89 V give a reference
+period of 0.75..1.47 of nominal at nominal C0, and with C0 at +-5 % about 0.71..1.80, so the
+plan's 0.8..1.25 window rejects parts whose analog rows pass. The rule (0.65..1.85 of the nominal
+88,700 counts, err_range = 0 for a good reading at each corner's thresholds) is in
+doc/sequencer.md. For scale, the first circuit's reference periods were 1.023 of the nominal
+138.6 us at tt, 1.078 at ss_cold and 0.903 at ff_hot (benches/ratio.sp at 10 kOhm).
+
+**P2, SEL from a low logic rail.** osavia_sw buffers SEL with two inverters on VDDI
+(SEL -> SELB -> SELI), so both gates' controls swing the full VDDI whatever SEL's high level. The
+case's magnitude was not borne out by the kit's models: the 280/0.25 um high-threshold PMOS leaks
+about 1 pA at ff_hot with its gate at VDDI, and with SEL from a 1.71 V rail at VDD = 1.89 V
+(``signoff sim signoff/osavia.toml sw --corner ff_hot --at vlogic=1.71``) the leakage figures do
+not change. The case is kept as the project row ratio_200k_logic_low.
+
+**P3, timeout shorter than the window.** The default reference window is 88,700 clk, so a 2^15
+timeout would end every default reading with err_timeout. The rule (skip states 2^15 clk,
+counting windows 2^19 clk) and its test are in doc/sequencer.md.

@@ -40,46 +40,55 @@ shared capacitor is Osavia's own.
 
 ## Results
 
-The table below is copied from build/signoff/osavia/spec/table.md as written by `make check`
-(`signoff run signoff/osavia.toml`) on 2026-12-25. Every figure is from the **schematic**
-(first-cut transistors, estimated wire loads, no layout yet): none is from an extracted layout or
-from the model. The verdict of that run was `SIGNOFF OPEN`: every miss is on signoff/pending,
-which CI prints. The jitter row (an estimate from .noise) is missed and pending; the 200 kOhm power
-row is a stretch target, printed and gating nothing. Rows from "Header on-resistance" down are the
-project's own rows for block budgets and for a case of the second review of the plan.
+The table below is copied from the spec tables (build/signoff/NAME/spec/table.md) that `make check`
+wrote on 2026-12-25, run by run: `signoff run signoff/osavia.toml` and `signoff run
+signoff/osavia_afe.toml`. The column "From" says what each figure was simulated on. Every bench
+that instantiates osavia_afe simulates the capacitance-only extraction of its layout
+(layout/osavia_afe.tcl), with the fixture's kit cells from their own extracted layouts too; the
+block benches of the leaves run their schematics. No figure is from the model, which is not built
+yet. The verdicts were `SIGNOFF OPEN` for osavia (every miss is on signoff/pending, which CI
+prints) and `SIGNOFF PASS` for osavia_afe (DRC, LVS and its row). The 200 kOhm power row is a
+stretch target, printed and gating nothing, and missed. The jitter row is an estimate from .noise.
+Rows from "Header on-resistance" down are the project's own rows for block budgets, for a case of
+the second review of the plan and for the VDDI dip of the drawn macro.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Status | From | Run |
 |---|---|---|---|---|---|---|---|
-| Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.1245 | % | tt | 0.1245 | 0.1245 | met on the schematic |
-| Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.29436 | % | ss_cold | 0.10561 | 0.29436 | met on the schematic |
-| Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7937 | % | ss_cold rstem=10000.0 | 0.71698 | 1.7937 | met on the schematic |
-| Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.18006 | % | ss_cold rstem=200000.0 | -0.18006 | -0.056828 | met on the schematic |
-| Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.017078 | % | tt rstem=10000.0, sigma of 30 samples | 0.017078 | 0.017078 | met on the schematic |
-| Duty cycle of the drive, both channels | at least 35, at most 65 | 48.529 | % | ss_cold rstem=200000.0 | 48.529 | 50.017 | met on the schematic |
-| Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.16262 | % | ss_cold | 0.14077 | 0.16262 | missed on the schematic |
-| First oscillation edge after enable at 200 kOhm | at most 400 | 221.78 | us | tt | 212.23 | 221.78 | met on the schematic |
-| Supply power with the stem at 10 kOhm | at most 180 | 91.67 | uW | tt rstem=10000.0 | 91.67 | 91.67 | met on the schematic |
-| Supply power with the stem at 200 kOhm (stretch) | at most 15 | 16.792 | uW | tt rstem=200000.0 | 16.792 | 16.792 | missed on the schematic (stretch) |
-| Disabled supply current | at most 100 | 0.073155 | nA | ff_hot | 0.073155 | 0.073155 | met on the schematic |
-| Verilog-A model period against the transistors, same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 |  |  |  |  |  | not measured |
-| Header on-resistance, VDD to VDDI | at most 30 | 23.916 | Ohm | ss_cold | 23.916 | 23.916 | met on the schematic |
-| Header leakage with the full supply across, EN low | at most 60 | 0.04974 | nA | ff_hot | 0.04974 | 0.04974 | met on the schematic |
-| CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.77808 | us | ss_cold | 0.70207 | 0.77808 | met on the schematic |
-| Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.943 | Ohm | ss_cold | 18.943 | 18.943 | met on the schematic |
-| Switch PMOS on-resistance passing VDD, each gate | at most 35 | 24.024 | Ohm | ss_cold | 24.024 | 24.024 | met on the schematic |
-| Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.001103 | nA | ff_hot | 0.00027867 | 0.001103 | met on the schematic |
-| Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.76841 | nA | ff_hot | 0.296 | 0.76841 | met on the schematic |
-| Driver output resistance, up and down | at most 35 | 25.561 | Ohm | ss_cold | 19.088 | 25.561 | met on the schematic |
-| Trigger hysteresis VSPH - VSPL (review R3) | at least 0.45 | 0.56573 | V | ff_hot | 0.56573 | 0.60591 | met on the schematic |
-| Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1336 | V | ss_cold | 1.1336 | 1.2279 | met on the schematic |
-| Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.6661 |  | tt | 0.6497 | 0.6661 | met on the schematic |
-| Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53027 | V | ss_cold | 0.53027 | 0.66221 | met on the schematic |
-| Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.062292 | % | ff_hot rstem=200000.0 vlogic=1.71 | -0.062292 | -0.062292 | met on the schematic |
+| Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.12305 | % | tt | met | extracted layout | signoff run signoff/osavia.toml |
+| Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.26108 | % | ss_cold | met | extracted layout | signoff run signoff/osavia.toml |
+| Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7542 | % | ss_cold rstem=10000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16777 | % | ss_cold rstem=200000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.015676 | % | tt rstem=10000.0, sigma of 30 samples | met | extracted layout | signoff run signoff/osavia.toml |
+| Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024575 | % | ss_cold | met | extracted layout | signoff run signoff/osavia.toml |
+| First oscillation edge after enable at 200 kOhm | at most 400 | 222.26 | us | tt | met | extracted layout | signoff run signoff/osavia.toml |
+| Supply power with the stem at 10 kOhm | at most 180 | 104.14 | uW | tt rstem=10000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Supply power with the stem at 200 kOhm (stretch) | at most 15 | 29.258 | uW | tt rstem=200000.0 | missed (stretch) | extracted layout | signoff run signoff/osavia.toml |
+| Disabled supply current | at most 100 | 0.1035 | nA | ff_hot | met | extracted layout | signoff run signoff/osavia.toml |
+| Verilog-A model period against the transistors, same corner | at least -2, at most 2 |  | % |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Sequencer self-checking bench around the model: failed checks | at most 0 |  |  |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Sequencer reset test: outputs unknown after reset | at most 0 |  |  |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 |  |  |  | not measured | not built yet | signoff run signoff/osavia.toml |
+| Header on-resistance, VDD to VDDI | at most 30 | 24.565 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Header leakage with the full supply across, EN low | at most 60 | 0.043535 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml |
+| CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.78047 | us | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.665 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Switch PMOS on-resistance passing VDD, each gate | at most 35 | 23.412 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.017211 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml |
+| Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.0066911 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml |
+| Driver output resistance, up and down | at most 35 | 25.018 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Trigger hysteresis VSPH - VSPL (review R3) | at least 0.45 | 0.56958 | V | ff_hot | met | schematic | signoff run signoff/osavia.toml |
+| Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met | schematic | signoff run signoff/osavia.toml |
+| Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml |
+| Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060126 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extracted layout | signoff run signoff/osavia.toml |
+| VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem (review J2) | at most 120 | 66.688 | mV | ff_hot | met | extracted layout | signoff run signoff/osavia_afe.toml |
+
+The crossings, the recorded review cases and the seeded transient that checks the jitter estimate
+are in doc/design_review.rst, each with its command; the design failures met on the way are in
+doc/design-notes.md.
 
 ## Use
 

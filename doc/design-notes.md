@@ -92,9 +92,10 @@ Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, referenc
   36 ns at tt) and VSPL fell to 0.37 V; the contention at the fold speeds the switch. Kept lvt.
 - **Mean current at ff_hot 3.91 uA with the first cut's compact sizes** (budget 3 uA). Lengths
   x1.4 brought it to 2.66 uA; the second cut then traded current for speed (above).
-- **Jitter row missed, three recorded attempts.** The locked row asks period jitter <= 0.05% at
-  every corner, estimated from .noise of the trigger held 5 mV before each threshold and integrated
-  from 50 Hz to 1 GHz (the first jitter method, since replaced: see "Jitter method" below). First cut: 0.063% at tt (0.092% ss_cold,
+- **Jitter row missed under the first method, three recorded attempts.** The locked row asks period
+  jitter <= 0.05% at every corner. The first method held the trigger 5 mV before each threshold and
+  integrated the noise at N from 50 Hz to 1 GHz; it was later found wrong (J1, R19, R20) and
+  replaced (next note). First cut: 0.063% at tt (0.092% ss_cold,
   0.060% ff_hot), output loaded by 30 fF. Second cut: 0.141% tt, 0.163% ss_cold, 0.152% ff_hot,
   read at the core node N. Second cut with 20 fF more on N: 0.074% at tt, but ratio_10k +3.27% at
   ss_cold. Analysis: the integrated noise at the held node is about kT/C of that node, and the gain
@@ -103,6 +104,40 @@ Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, referenc
   this estimate, speed (ratio_10k) and jitter trade directly through the core node's capacitance.
   The row stays pending with its best figure (0.063% at tt, first cut; 0.141% with the design that
   meets the ratio rows).
+
+- **Jitter method revised; the row met (J1, R19, R20).** The 5 mV hold sat where the gain CT->N is
+  1.7 V/V and the figure moved with the hold; a static point read through 1 kOhm was moved by the
+  gate-drain kick of M2 and M4. Fix: the fold from ideal-source ramps on an osavia_afe instance
+  (coarse at the loop's slew, then at 0.01 mV/us), t_d from a noiseless ramp at (VDD-VSPH)/(R C0)
+  or VSPL/(R C0), a hold 0.05 mV before the fold (corrected once for the leakage through 200 kOhm),
+  and .noise at N integrated from 50 Hz to B = 1/(4 t_d) over the gain at 50 Hz. The figure hardly
+  depends on the hold: 0.0325, 0.0337, 0.0341 and 0.0365 % for holds of 0.02, 0.05, 0.1 and 0.5 mV
+  at tt on the first trigger (`signoff sim signoff/osavia.toml jitter --corner tt`). The fold must
+  be found on the macro itself: on the first trigger at tt the header's drop put VSPH 0.23 mV under
+  the trigger-alone value, more than the hold window. The attempts that gave the row its margin,
+  and the seeded transient that reads 17 to 28 % above this estimate, are in
+  doc/design_review.rst ("Jitter estimate and its transient check").
+- **Held operating point on the wrong branch at ss_cold.** A nodeset that contradicted the only
+  possible state at t = 0 (N forced low with CT at 0) made Newton fail; gmin stepping then dropped
+  the nodesets and the held instance settled on the wrong branch, which the deck's own check caught.
+  Fix: the ramps start at a rail with a matching nodeset, and the held instance's nodeset always
+  agrees with its state.
+- **Step size moved t_d.** At tt t_d read 86.0, 88.0, 89.0 and 89.3 ns at 2, 1, 0.5 and 0.25 ns
+  maximum step; the decks use 0.5 ns. The trigger bench's delays were wrong at 20 ns steps
+  (delay_dn at 60 mV/us read 2 ns); the 60 mV/us ramp now runs alone at 1 ns steps and reads 29 ns.
+- **ngspice control-language traps met in the jitter decks.** `$&vec` carries only six significant
+  digits, so precise levels are set with `alter` on vectors; `meas ac ... integ` crashed ngspice, so
+  the integral is summed by trapezoids in .control; a trrandom source with TS = 1 ns forces 1 ns
+  steps on every transient of the deck, so TS stays long until the noise run; a .noise sweep by
+  decades stops at the last grid point at or below fstop, which rounded B down by up to 4.7 %, so
+  the sweep starts where a grid point falls on B; `if $x eq up` never matches a string, so loops
+  run over numbers.
+- **A deck's own seed is ignored under signoff.** signoff's header sets `.option seed=1` first and
+  ngspice keeps the first, and `setseed` is refused. The transient deck states seed 1 and fails with
+  an "Error:" line if `$rndseed` is anything else.
+- **Leaf wire loads removed (R18).** On the first trigger, ratio_10k at ss_cold read 1.79 % with the
+  trigger's estimated loads and 1.31 % without; the two-finger trigger reads 1.61 % and 1.23 %. The
+  block benches carry the loads since; the system benches carry the extraction's own.
 
 ## osavia_hdr
 
@@ -113,7 +148,9 @@ Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, referenc
   `--corner ff_hot`).
 - **Wake-up inrush.** With an EN inverter NMOS of 1/0.5, ENB fell in about 10 ns and VDDI's
   modelled 20 pF was dumped from VDD: an 8.1 mA peak. Cause: the 500 um header turns on abruptly.
-  Fix: a weak NMOS (0.42/6) as a soft start: 1.3 mA peak, wake-up 0.15 us at tt.
+  Fix: a weak NMOS (0.42/6) as a soft start: 1.3 mA peak, wake-up 0.15 us at tt. With the drawn
+  macro's 100 pF MOS capacitor on VDDI (J2) the inrush is 3.6 mA and the wake-up 0.205 us at tt
+  (3.0 to 4.1 mA over the corners, bench hdr).
 
 ## osavia_drv and osavia_sw
 
@@ -160,3 +197,24 @@ signoff/osavia.toml BENCH --corner C`).
   VDDI 60 fF, CT, STEM and REF 30 fF each, OSC 10 fF. osavia_drv: MID 15 fF, OUT 40 fF.
   osavia_sw: SELB and SELI 20 fF each. osavia_hdr: ENB 20 fF, VDDI 60 fF. The block benches now
   carry the extracted loads of the drawn macro on these nets instead.
+
+## Layout
+
+- **The extraction made every system bench slow.** The first drawing extracted 361 MOS devices
+  (each 5 um finger of the header, the switch pair and the driver, and 64 fingers of the VDDI
+  capacitor), against about 33 in the schematic: a ratio run at 10 kOhm took 637 CPU-seconds at tt,
+  and the mismatch row runs thirty of them. Fix: fewer, wider fingers at the same total W and L
+  (header 20 x 25 um, each switch PMOS 8 x 35 um, each switch NMOS and the driver's NMOS 4 x 10 um,
+  the driver's PMOS 6 x 25 um, the capacitor 16 x 80/10 um, whose channel time constant depends on
+  L only): 97 devices and 192 CPU-seconds. The ratio bench then ran each channel from EN with its
+  own step limit, so a 10 kOhm run no longer steps its reference window at the stem's 8.7 ns.
+- **Finger width moves the leakage.** With 10 um instead of 5 um fingers the unselected switch
+  NMOS's off current at ff_hot fell from 0.77 to 0.022 nA (0.0067 nA with the drawn junctions),
+  and the PMOS's, with two source strips a unit, rose to 17 pA. Both stay far inside their rows.
+- **Latch-up taps.** Magic's DRC (LU.2, LU.3) wants a tap within 15 um of every diffusion, which
+  the tall fingers broke. Fix: n-tap columns between the switch units, beside the driver's PMOS and
+  on both sides of the header, and p-tap columns in the capacitor.
+- **Poly resistance is not in the figures.** The extraction is capacitance only. The capacitor's
+  gates are strapped at both ends (about 2 Ohm of series resistance instead of about 8), and the
+  driver's 25 um PMOS fingers, contacted at one end, add about 0.1 ns of gate delay by estimate;
+  neither is simulated.
