@@ -100,9 +100,8 @@ proc padstrap {pads x2 ext} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# tap rows: diffusion, contacts, local interconnect and metal1, 0.41 um high
-proc taprow {kind x1 y1 x2} {
-    set y2 [expr {$y1 + 0.41}]
+# tap box: diffusion, contacts, local interconnect and metal1
+proc tapbox {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
     rect $d $x1 $y1 $x2 $y2
     rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
@@ -111,15 +110,14 @@ proc taprow {kind x1 y1 x2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# tap row, 0.41 um high
+proc taprow {kind x1 y1 x2} {
+    tapbox $kind $x1 $y1 $x2 [expr {$y1 + 0.41}]
+}
+
 # tap column, 0.41 um wide, for the latch-up distance beside tall fingers
 proc tapcol {kind x1 y1 y2} {
-    set x2 [expr {$x1 + 0.41}]
-    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
-    rect $d $x1 $y1 $x2 $y2
-    rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect locali $x1 $y1 $x2 $y2
-    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect metal1 $x1 $y1 $x2 $y2
+    tapbox $kind $x1 $y1 [expr {$x1 + 0.41}] $y2
 }
 
 # inverter of two single fingers, PMOS above NMOS, gate pads facing each other;
