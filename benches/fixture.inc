@@ -10,8 +10,8 @@
 .include ../circuits/osavia_afe.spice
 .param rref=100k c0=1n vlogic={vdd}
 .options reltol=1e-5
-* reltol 1e-5 with steps of at most 1/1600 of the shorter nominal period, and 43.3 ns, converge each period to
-* 0.01% (review R6: step-halving run in doc/design-notes.md).
+* reltol 1e-5 with the ratio bench's steps (1/3200 of each channel's period, at most 21.65 ns) converges
+* each period to 0.01% on the extraction (R6: step-halving runs in doc/design-notes.md).
 
 Vsup  vsup 0 {vdd}
 Rsup  vsup vdda_r 1

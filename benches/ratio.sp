@@ -9,7 +9,7 @@ Osavia ratio: stem-to-reference period ratio error and drive duty, stem from {rs
 .param nper=14
 .param ten=2u tsel=1 toff=1
 .param tstop_s={ten+nper*tper_s} tstop_r={ten+nper*tper_r}
-.param tmax_s={min(tper_s/1600, 43.3n)} tmax_r={min(tper_r/1600, 43.3n)}
+.param tmax_s={min(tper_s/3200, 21.65n)} tmax_r={min(tper_r/3200, 21.65n)}
 .include fixture.inc
 .csparam tstop_s_c={tstop_s} tstop_r_c={tstop_r} tmax_s_c={tmax_s} tmax_r_c={tmax_r}
 .csparam rstem_c={rstem} rref_c={rref} vsup_c={vdd} vlog_c={vlogic}

@@ -2,7 +2,7 @@ Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {
 * The sequencer shares the macro's supply path: the fixture's 1 Ohm (board trace, and package and
 * bond wire of a shared VDD pin) between the ideal source and node vdda_r, which feeds the macro
 * through its ammeter, and a package inductance lpkg that carries the sequencer's current. Its
-* drop lpkg di/dt is applied as an equivalent current through the 1 Ohm (Bpkg), since the fixture
+* drop lpkg di/dt is applied as an equivalent current through the 1 Ohm (Gpkg), since the fixture
 * has no series element to insert; the macro's own current through lpkg is not modelled. VSS is
 * the package's ground paddle and is taken as ideal. At each rising
 * clock edge the sequencer draws a pulse of iseq peak, 0.3 ns up, 10 ps flat, 0.7 ns down: 2 pC at
@@ -21,10 +21,13 @@ Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {
 .include channels.inc
 
 Iseq vdda_r 0 PULSE(0 {iseq} 50n 0.3n 0.7n 10p 100n)
-* sequencer current as a voltage (1 V per A), and the package inductance's drop as a current
-Iseqc 0 iseqv PULSE(0 {iseq} 50n 0.3n 0.7n 10p 100n)
-Rseqc iseqv 0 1
-Bpkg vdda_r 0 I = {lpkg}*ddt(v(iseqv))
+* package inductance: the sequencer's current through lpkg gives lpkg di/dt across it, drawn from
+* vdda_r as an equivalent current through the 1 Ohm (a B-source derivative stopped the run with a
+* time step too small)
+Iseqc 0 nl PULSE(0 {iseq} 50n 0.3n 0.7n 10p 100n)
+Lseqc nl 0 {max(lpkg, 1e-18)}
+Rseqc nl 0 1meg
+Gpkg vdda_r 0 nl 0 1
 
 .save v(vdda_r) v(xdut.vddi)
 .csparam tper_s_c={tper_s} tper_r_c={tper_r}

@@ -59,7 +59,8 @@ Findings
      - Trapezoidal integration error (about 0.06 % a half-period) is as large as the mismatch
        row's sigma.
      - medium
-     - reltol 1e-5 and steps of 1/1600 of the shorter period; 8 periods averaged after 2.
+     - reltol 1e-5 and, in the ratio bench, steps of 1/3200 of each channel's period (at most
+       21.65 ns); 8 periods averaged after 2.
      - step-halving run in doc/design-notes.md; row ratio_mismatch
    * - R7
      - A shorted stem runs the loop at 4.5..15 MHz, which aliases through a two-flop synchroniser

@@ -67,6 +67,26 @@ Recorded halving with the final decks (schematic, ss_cold):
 Each period moves by at most 0.0087% on halving (10 kOhm: stem 0.0047%, reference 0.0023%;
 200 kOhm: stem 0.0087%, reference 0.0011%), and the ratio error by at most 0.01 points.
 
+**On the extraction the first circuit's steps were not enough.** Once the ratio bench ran each
+channel from EN with its own step limit (tmax_s, tmax_r) on the drawn macro, halving the step at
+10 kOhm, ss_cold moved the stem period by 0.012% and the reference period by 0.014%, over the
+0.01% aim, while the ratio error moved by only 0.0025 points. Fix: steps of at most 1/3200 of each
+channel's nominal period and 21.65 ns (benches/ratio.sp), which doubles the ratio runs' cost.
+Recorded halving on the extraction, two-finger trigger, `signoff sim signoff/osavia.toml ratio
+--corner ss_cold --samples 0 -j 1 --at rstem=R --at tmax_s=S --at tmax_r=T`:
+
+| stem | tmax_s | tmax_r | Tstem (us) | Tref (us) | err_pct |
+|---|---|---|---|---|---|
+| 10 kOhm | 8.66 ns | 43.3 ns | 15.2026 | 149.40520 | 1.7542 |
+| 10 kOhm | 4.33 ns (kept) | 21.65 ns (kept) | 15.2044 | 149.42655 | 1.7517 |
+| 10 kOhm | 2.17 ns | 10.8 ns | 15.2056 | 149.43609 | 1.7532 |
+| 200 kOhm | 21.65 ns (kept) | 21.65 ns (kept) | 298.336 | 149.42069 | -0.1691 |
+| 200 kOhm | 10.8 ns | 10.8 ns | 298.349 | 149.42841 | -0.1699 |
+
+From the kept steps, halving moves each period by at most 0.0079% (10 kOhm: stem 0.0079%,
+reference 0.0064%; 200 kOhm: stem 0.0044%, reference 0.0052%), and the ratio error by at most
+0.0015 points.
+
 ## osavia_trig
 
 - **First cut too slow: ratio_10k +9.2% at ss_cold.** The first cut (all devices W = 0.42 um,
