@@ -410,7 +410,22 @@ buf disabled (nA)      0.002           0.020           0.002            0.002   
 Every block works at every crossing and every project block row is met. The smallest margins are
 the header at 26.7 of 30 Ohm and the driver at 26.1 of 35 Ohm (ss, 1.71 V, 70 C), and the
 hysteresis at 0.512 V against 0.45 V (ff, 1.71 V, 70 C).
-The trigger figures in this table are from the first, single-finger trigger.
+The trigger figures in this table are from the first, single-finger trigger. The two-finger
+trigger was run again at the same crossings (``python3 scripts/recorded.py trig trigloop``, 22
+runs, 11.4 CPU-minutes), with every trigger row met:
+
+=====================================  ==============  ==============  ===============  ===============  ========  =======
+figure                                 ss 1.71 V 70 C  ff 1.71 V 70 C  ss 1.89 V -20 C  ff 1.89 V -20 C  tt -20 C  tt 70 C
+=====================================  ==============  ==============  ===============  ===============  ========  =======
+trig vsph (V)                          1.139           1.123           1.249            1.255            1.203     1.195
+trig vspl (V)                          0.563           0.609           0.575            0.623            0.573     0.611
+trig hyst (V)                          0.576           0.514           0.674            0.633            0.630     0.584
+delay up / down at 60 mV/us (ns)       44 / 42         25 / 26         56 / 44          23 / 22          36 / 33   29 / 29
+trigloop period (us)                   66.7            58.9            70.9             65.9             69.3      63.8
+trigloop current (uA)                  8.5             15.6            12.3             22.7             14.3      14.0
+=====================================  ==============  ==============  ===============  ===============  ========  =======
+
+The passives' crossings again equal ss_cold and ff_hot.
 
 Second review of the plan
 -------------------------
