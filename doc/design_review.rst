@@ -29,7 +29,8 @@ Findings
      - A header of 25 Ohm at L = 0.15 um needs 200..280 um of high-threshold PMOS, which leaks
        200..400 nA at ff_hot, so off_current (100 nA) fails.
      - high
-     - Header pfet_01v8_hvt 500/0.5 um: 23.9 Ohm at ss_cold, 0.05 nA at ff_hot.
+     - Header pfet_01v8_hvt 500/0.5 um: 24.6 Ohm at ss_cold, 0.044 nA at ff_hot (20 fingers of
+       25 um, as drawn).
      - bench hdr; rows hdr_ron, hdr_leak, off_current
    * - R2
      - Switch on-resistance of 35 Ohm over the whole swing is out of reach at mid-rail, and a
@@ -215,7 +216,9 @@ Block runs for R1, R2 and R3
 ----------------------------
 
 Each command was run once on the schematic of the first circuit, on 2026-12-25, and the figures
-are as it printed them.
+are as it printed them. Redrawing the large devices with fewer, wider fingers moved them a little
+(header 24.6 Ohm at ss_cold, switch NMOS leakage 0.0067 nA at ff_hot); the README's results table
+has the present figures.
 
 **R1, header** (benches/hdr.sp, EN through a kit buf_2 on a 1.71 V logic rail). Commands:
 ``signoff sim signoff/osavia.toml hdr --corner ss_cold`` and ``--corner ff_hot``.
@@ -362,9 +365,17 @@ no-fault run is ``--at tie=0 --at tset=30e-6 --at twin=120e-6``.
   shared 1 Ohm supply path with VSS ideal, gives 3.96 mV peak-to-peak on VDD and 3.1 mV on VDDI,
   and moves the ratio by 0.0035 points at 10 kOhm and 0.010 at 100 kOhm (0.0009 and
   0.0026 %/mV of ripple). That is about a hundred times under the review's 0.15..0.22 %/mV. The
-  1 ns pulse is short against the trigger's 30 to 160 ns regeneration; package inductance and VSS
-  bounce were not modelled, so the case is not closed for a slower disturbance, and the macro's VDD
-  stays its own pin.
+  1 ns pulse is short against the trigger's 30 to 160 ns regeneration. Run again on the extraction
+  with the two-finger trigger (``--at iseq=4e-3 --at lpkg=0`` against ``--at iseq=0``), the ripple
+  is 3.83 mV on VDD and 0.7 mV on VDDI, and the ratio moves by -0.022 points at 10 kOhm (0.8198
+  against 0.8416 %) and +0.0045 points at 100 kOhm (-0.0002 against -0.0047 %), 0.0057 and
+  0.0012 %/mV. Those two reference runs were made with an earlier form of the deck whose
+  package-drop source (a B-source derivative) carried zero current at lpkg = 0. With a package
+  inductance of 1 nH carrying the sequencer's current (``--at lpkg=1e-9``), whose drop enters as
+  an equivalent current through the 1 Ohm, the first form stopped with a time step too small and
+  the present form did not finish within signoff's 30-minute run limit at either stem. VSS bounce
+  is not modelled (the fixture's VSS is ideal). The case stays open in signoff/pending for a
+  disturbance with inductance or on VSS, and the macro's VDD stays its own pin.
 - **R7.** With STEM tied to CT the loop runs at 4.4 and 9.4 MHz, inside the sequencer bench's
   planned 2..16 MHz sweep. The switch's high-threshold PMOS saturates at 4 to 14 mA, so the
   short-circuit current stays under the 25 mA that the drive path's metal is sized for. STEM tied to

@@ -41,7 +41,7 @@ shared capacitor is Osavia's own.
 ## Results
 
 The table below is copied from the spec tables (build/signoff/NAME/spec/table.md) that `make check`
-wrote on 2026-12-25, run by run: `signoff run signoff/osavia.toml` and `signoff run
+wrote on 2026-12-25 in CI's run on a fresh clone (`bash .ci/run`), run by run: `signoff run signoff/osavia.toml` and `signoff run
 signoff/osavia_afe.toml`. The column "From" says what each figure was simulated on. Every bench
 that instantiates osavia_afe simulates the capacitance-only extraction of its layout
 (layout/osavia_afe.tcl), with the fixture's kit cells from their own extracted layouts too; the
@@ -56,9 +56,9 @@ the second review of the plan and for the VDDI dip of the drawn macro.
 |---|---|---|---|---|---|---|---|
 | Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.12305 | % | tt | met | extracted layout | signoff run signoff/osavia.toml |
 | Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.26108 | % | ss_cold | met | extracted layout | signoff run signoff/osavia.toml |
-| Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7542 | % | ss_cold rstem=10000.0 | met | extracted layout | signoff run signoff/osavia.toml |
-| Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16777 | % | ss_cold rstem=200000.0 | met | extracted layout | signoff run signoff/osavia.toml |
-| Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.015676 | % | tt rstem=10000.0, sigma of 30 samples | met | extracted layout | signoff run signoff/osavia.toml |
+| Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7517 | % | ss_cold rstem=10000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16911 | % | ss_cold rstem=200000.0 | met | extracted layout | signoff run signoff/osavia.toml |
+| Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.010707 | % | tt rstem=10000.0, sigma of 30 samples | met | extracted layout | signoff run signoff/osavia.toml |
 | Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extracted layout | signoff run signoff/osavia.toml |
 | Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024575 | % | ss_cold | met | extracted layout | signoff run signoff/osavia.toml |
 | First oscillation edge after enable at 200 kOhm | at most 400 | 222.26 | us | tt | met | extracted layout | signoff run signoff/osavia.toml |
@@ -83,7 +83,7 @@ the second review of the plan and for the VDDI dip of the drawn macro.
 | Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml |
 | Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met | schematic | signoff run signoff/osavia.toml |
 | Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml |
-| Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060126 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extracted layout | signoff run signoff/osavia.toml |
+| Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060483 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extracted layout | signoff run signoff/osavia.toml |
 | VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem (review J2) | at most 120 | 66.688 | mV | ff_hot | met | extracted layout | signoff run signoff/osavia_afe.toml |
 
 The crossings, the recorded review cases and the seeded transient that checks the jitter estimate
