@@ -1,7 +1,8 @@
 # Osavia design notes
 
 Each design failure met on the way: what failed, its cause, and the fix. Figures are from the
-schematic (first-cut transistors) unless a note says otherwise; each names the command that made it.
+schematic unless a note says otherwise (the first circuit's transistors in the older notes); each
+names the command that made it.
 
 ## Benches and tools
 

@@ -1,9 +1,9 @@
 # osavia_seq: the sequencer's description (not built yet)
 
-The sequencer is not built yet; it stands in signoff/pending (keys `sequencer`, `sequencer_bench`,
-`sequencer_reset`, `sequencer_flow`), as do its rows logic_bench, logic_reset, flow_setup, flow_hold and flow_route. This
-page is the project's description of it, with the rules that the second review of the plan added
-(P1 and P3 in doc/design_review.rst).
+The sequencer is not built yet. It stands in signoff/pending (keys `sequencer`, `sequencer_bench`,
+`sequencer_reset` and `sequencer_flow`), as do its rows logic_bench, logic_reset, flow_setup,
+flow_hold and flow_route. This page is the project's description of it, with the rules that the
+second review of the plan added (P1 and P3 in doc/design_review.rst).
 
 Ports: clk (10 MHz) rst_n start osc -> en sel busy done cnt_stem[19:0] cnt_ref[19:0] err_timeout
 err_range err_chan.
