@@ -1,5 +1,6 @@
 Osavia R10: {clead} more on STEM (lead capacitance), stem {rstem}
-* clead = 0 is benches/ratio.sp with a zero capacitor beside the STEM pad.
+* Both windows in one run, measured by channels.inc as whole.sp does; clead = 0 is that board with
+* a zero capacitor beside the STEM pad.
 .param rstem=10k clead=30p
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}
