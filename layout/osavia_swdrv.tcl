@@ -175,24 +175,8 @@ proc driver {xc ybase} {
     set n1 [dev $gx $yDN $nf w 4 l 0.15 nf 1 topc 0 botc 1]
 
     # strips: XP2 sources up, drains down; XN2 the same
-    set k 0
-    foreach r $sp2 {
-        if {$k % 2} {
-            sdvia $r [expr {$yDP - $hp2 + 0.2}] [expr {$yDP - 0.3}]
-        } else {
-            sdvia $r [expr {$yDP + 0.3}] [expr {$yDP + $hp2 - 0.2}]
-        }
-        incr k
-    }
-    set k 0
-    foreach r $sn2 {
-        if {$k % 2} {
-            sdvia $r [expr {$yDN - $hn2 + 0.2}] [expr {$yDN - 0.3}]
-        } else {
-            sdvia $r [expr {$yDN + 0.3}] [expr {$yDN + $hn2 - 0.2}]
-        }
-        incr k
-    }
+    sdalt $sp2 $yDP $hp2
+    sdalt $sn2 $yDN $hn2
     lassign [dict get $p1 sd] s0 d1 s2
     sdvia $s0 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
     sdvia $s2 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
@@ -316,4 +300,17 @@ proc selbuf {x0 yN yNb yPt} {
         rect metal2 [expr {$xb - 0.2}] $y1 [expr {$x0 + 4.0}] $y2
     }
     return [dict create sel [list 0.2 $ysel]]
+}
+
+# vias on alternating strips: sources (even) in the upper half, drains (odd) in the lower half
+proc sdalt {strips yc h} {
+    set k 0
+    foreach r $strips {
+        if {$k % 2} {
+            sdvia $r [expr {$yc - $h + 0.2}] [expr {$yc - 0.3}]
+        } else {
+            sdvia $r [expr {$yc + 0.3}] [expr {$yc + $h - 0.2}]
+        }
+        incr k
+    }
 }

@@ -28,35 +28,8 @@ proc trigger {x0 y0 k} {
     foreach c $cols {
         lassign $c nt na nk nnf nnets pt pa pk pnf pnets gate
         set xstart $x
-        set nw [lindex [devsize $nt {*}$na nf $nnf topc 0 botc 1] 2]
-        set pw [lindex [devsize $pt {*}$pa nf $pnf topc 1 botc 0] 2]
-        set ngate {}; set pgate {}
-        set xn $x
-        for {set i 0} {$i < $nk} {incr i} {
-            set xn [expr {$xn + $nw}]
-            set d [dev $xn $yN $nt {*}$na nf $nnf topc 0 botc 1]
-            lappend ngate {*}[dict get $d gb]
-            foreach s [dict get $d sd] net $nnets {
-                if {$net eq "-"} continue
-                set lv [dict get $lev $net]
-                if {$net eq "VSS"} {set lv 6}
-                trigstrip $s up [expr {$yN + 2.05 + $lv * $pitch}] $net $lv spans
-            }
-            set xn [expr {$xn + $nw + 0.55}]
-        }
-        set xp $x
-        for {set i 0} {$i < $pk} {incr i} {
-            set xp [expr {$xp + $pw}]
-            set d [dev $xp $yP $pt {*}$pa nf $pnf topc 1 botc 0]
-            lappend pgate {*}[dict get $d gt]
-            foreach s [dict get $d sd] net $pnets {
-                if {$net eq "-"} continue
-                set lv [dict get $lev $net]
-                if {$net eq "VDDI"} {set lv 6}
-                trigstrip $s dn [expr {$yP - 2.05 - $lv * $pitch}] $net $lv spans
-            }
-            set xp [expr {$xp + $pw + 0.55}]
-        }
+        lassign [trigrow $x $yN up $nt $na $nk $nnf $nnets $lev $pitch spans] xn ngate
+        lassign [trigrow $x $yP dn $pt $pa $pk $pnf $pnets $lev $pitch spans] xp pgate
         set x [expr {max($xn, $xp) + 0.35}]
 
         # gate straps facing the middle, joined across
@@ -161,4 +134,30 @@ proc trigstrip {s dir yl net lv spansvar} {
     } else {
         dict set spans $key [list $xc $xc $yl]
     }
+}
+
+# one row of a column: count devices from x, strips run up (NMOS, rail VSS) or down (PMOS, rail
+# VDDI) to their line levels; returns the row's end and its gate pads
+proc trigrow {x y dir type size count nf nets lev pitch spansvar} {
+    upvar $spansvar spans
+    if {$dir eq "up"} {
+        set c {topc 0 botc 1}; set pads gb; set rail VSS; set sign 1
+    } else {
+        set c {topc 1 botc 0}; set pads gt; set rail VDDI; set sign -1
+    }
+    set w [lindex [devsize $type {*}$size nf $nf {*}$c] 2]
+    set gate {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x + $w}]
+        set d [dev $x $y $type {*}$size nf $nf {*}$c]
+        lappend gate {*}[dict get $d $pads]
+        foreach s [dict get $d sd] net $nets {
+            if {$net eq "-"} continue
+            set lv [dict get $lev $net]
+            if {$net eq $rail} {set lv 6}
+            trigstrip $s $dir [expr {$y + $sign * (2.05 + $lv * $pitch)}] $net $lv spans
+        }
+        set x [expr {$x + $w + 0.55}]
+    }
+    return [list $x $gate]
 }
