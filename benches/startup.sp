@@ -6,7 +6,7 @@ Osavia start-up: first oscillation edge after enable, stem 200 kOhm
 .param ten=2u tsel=1 toff=1 tstop={ten+2.5*rstem*1n}
 .include fixture.inc
 .csparam tstop_c={tstop} vsup_c={vdd} vlog_c={vlogic}
-.save v(en) v(xdut.drv)
+.save v(en) v(xdut.drv) v(ct) v(osc)
 .control
 let enhalf = vlog_c/2
 let drvhalf = vsup_c/2
@@ -14,5 +14,7 @@ tran 20n $&tstop_c 0 200n
 meas tran t_first trig v(en) val=$&enhalf rise=1 targ v(xdut.drv) val=$&drvhalf fall=1
 let first_edge_us = t_first*1e6
 print first_edge_us
+* the waveform for the datasheet's start-up plot (scripts/datasheet_plots.py), in this run's folder
+wrdata startup_wave.txt v(en) v(ct) v(xdut.drv) v(osc)
 .endc
 .end
