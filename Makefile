@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout jitter-tran recorded
+.PHONY: run check build sim tools layout jitter-tran recorded datasheet-data
 
 tools:
 	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
@@ -59,3 +59,25 @@ check: build
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; \
 	exit $$status
+
+# Datasheet data (doc/datasheet.md): transistor runs on the extracted macro, each `signoff sim` into
+# its own folder of build/datasheet; scripts/datasheet_plots.py draws the plots. signoff sim exits
+# non-zero when a row is judged at a stem outside its own (5 kOhm is outside 10..200 kOhm), so a run
+# counts when its log holds the figure, and fails when it doesn't.
+DS_STEMS := 5e3 10e3 20e3 47e3 100e3 200e3 500e3 1e6
+DS_RATIO := $(foreach c,tt ss_cold ff_hot,build/datasheet/ratio_5e3_$(c).log)
+DS_POWER := $(foreach r,$(DS_STEMS),build/datasheet/power_$(r).log)
+DS_DEPS := $(wildcard benches/*.sp benches/*.inc) build/osavia_afe.gds
+ds_run = mkdir -p build/datasheet; signoff sim signoff/osavia.toml $(1) --samples 0 -j 1 --out $(basename $@) > $@.tmp 2>&1; \
+	grep -q '$(2)=' $@.tmp || { tail -n 20 $@.tmp >&2; echo "datasheet: no $(2) in $@.tmp" >&2; exit 1; }; mv $@.tmp $@
+
+datasheet-data: build $(DS_POWER) $(DS_RATIO) build/datasheet/startup_tt.log
+
+build/datasheet/power_%.log: $(DS_DEPS)
+	$(call ds_run,power --corner tt --at rstem=$*,supply_uw)
+
+build/datasheet/ratio_5e3_%.log: $(DS_DEPS)
+	$(call ds_run,ratio --corner $* --at rstem=5e3,err_pct)
+
+build/datasheet/startup_tt.log: $(DS_DEPS)
+	$(call ds_run,startup --corner tt,first_edge_us)
