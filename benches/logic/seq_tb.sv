@@ -76,6 +76,14 @@ module seq_osc_model (
 
 endmodule
 
+// wait for a condition, checked at each clock edge, at most a time
+`define WAIT_UNTIL(cond, limit_ns) \
+  begin \
+    realtime deadline; \
+    deadline = $realtime + (limit_ns); \
+    while (!(cond) && $realtime < deadline) @(posedge clk); \
+  end
+
 module seq_tb #(
   parameter int INTERLEAVE = 0
 );
@@ -174,8 +182,7 @@ module seq_tb #(
   // One reading: start, wait for its end, check flags and counts. Counts are checked for each
   // channel that the reading finished (check_stem, check_ref).
   task automatic reading(input string name, input bit want_timeout, input bit want_range,
-                          input logic want_chan, input bit check_stem,
-                         input bit check_ref);
+                         input logic want_chan, input bit check_stem, input bit check_ref);
     int stem0, ref0;
     bit ended;
 
@@ -186,36 +193,33 @@ module seq_tb #(
     stem0 = edges_stem;
     ref0 = edges_ref;
 
-    ended = 1'b0;
-    fork
-      begin wait (!busy); ended = 1'b1; end
-      #(LIMIT_MS * 1e6);
-    join_any
-    disable fork;
+    `WAIT_UNTIL(!busy, LIMIT_MS * 1e6)
+    ended = !busy;
     check(ended, {name, ": reading ends"});
-    if (!ended) return;
-    @(posedge clk);
+    if (ended) begin
+      @(posedge clk);
 
-    check(done && !en && !sel, {name, ": done, EN and SEL low"});
-    check(err_timeout == want_timeout, $sformatf("%s: err_timeout %0d", name, err_timeout));
-    check(err_range == want_range, $sformatf("%s: err_range %0d", name, err_range));
-    check(err_chan == ((want_timeout || want_range) ? want_chan : 1'b0),
-          $sformatf("%s: err_chan %0d", name, err_chan));
-    if (check_stem)
-      check(near(cnt_stem, expected(STEM)),
-            $sformatf("%s: cnt_stem %0d, expected %0.1f", name, cnt_stem, expected(STEM)));
-    if (check_ref)
-      check(near(cnt_ref, expected(REF)),
-            $sformatf("%s: cnt_ref %0d, expected %0.1f", name, cnt_ref, expected(REF)));
-    if (cnt_stem != CNT_MAX)
-      check(edges_stem - stem0 == cnt_stem,
-            $sformatf("%s: stem counter clocked %0d times for %0d counts", name,
-                      edges_stem - stem0, cnt_stem));
-    check(edges_ref - ref0 == cnt_ref,
-          $sformatf("%s: reference counter clocked %0d times for %0d counts", name,
-                    edges_ref - ref0, cnt_ref));
-    $display("case %-28s stem %7d ref %7d timeout %0d range %0d chan %0d  EN high %0.3f ms",
-             name, cnt_stem, cnt_ref, err_timeout, err_range, err_chan, en_high_ns / 1e6);
+      check(done && !en && !sel, {name, ": done, EN and SEL low"});
+      check(err_timeout == want_timeout, $sformatf("%s: err_timeout %0d", name, err_timeout));
+      check(err_range == want_range, $sformatf("%s: err_range %0d", name, err_range));
+      check(err_chan == ((want_timeout || want_range) ? want_chan : 1'b0),
+            $sformatf("%s: err_chan %0d", name, err_chan));
+      if (check_stem)
+        check(near(cnt_stem, expected(STEM)),
+              $sformatf("%s: cnt_stem %0d, expected %0.1f", name, cnt_stem, expected(STEM)));
+      if (check_ref)
+        check(near(cnt_ref, expected(REF)),
+              $sformatf("%s: cnt_ref %0d, expected %0.1f", name, cnt_ref, expected(REF)));
+      if (cnt_stem != CNT_MAX)
+        check(edges_stem - stem0 == cnt_stem,
+              $sformatf("%s: stem counter clocked %0d times for %0d counts", name,
+                        edges_stem - stem0, cnt_stem));
+      check(edges_ref - ref0 == cnt_ref,
+            $sformatf("%s: reference counter clocked %0d times for %0d counts", name,
+                      edges_ref - ref0, cnt_ref));
+      $display("case %-28s stem %7d ref %7d timeout %0d range %0d chan %0d  EN high %0.3f ms",
+               name, cnt_stem, cnt_ref, err_timeout, err_range, err_chan, en_high_ns / 1e6);
+    end
   endtask
 
   // Reference count from a resistor giving it at nominal thresholds
@@ -291,7 +295,14 @@ module seq_tb #(
     // shorted stem: OSC 2..16 MHz must not alias into a plausible count
     begin
       real mhz[8];
-      mhz = '{2.0, 4.0, 7.3, 9.99, 10.0, 10.01, 12.5, 16.0};
+      mhz[0] = 2.0;
+      mhz[1] = 4.0;
+      mhz[2] = 7.3;
+      mhz[3] = 9.99;
+      mhz[4] = 10.0;
+      mhz[5] = 10.01;
+      mhz[6] = 12.5;
+      mhz[7] = 16.0;
       foreach (mhz[i]) begin
         nominal(10e3);
         afe.ideal_stem_ns = 1e3 / mhz[i];
@@ -328,7 +339,7 @@ module seq_tb #(
     fork
       reading("stem opens in its window", 1, 0, STEM, 0, 0);
       begin
-        wait (dut.state == 3'd3);
+        `WAIT_UNTIL(dut.state == 3'd3, LIMIT_MS * 1e6)
         repeat (100) @(posedge clk);
         afe.rstem = 1e15;
       end
@@ -341,7 +352,7 @@ module seq_tb #(
     fork
       reading("stem counter saturated", 0, 1, STEM, 0, 0);
       begin
-        wait (dut.state == 3'd3);
+        `WAIT_UNTIL(dut.state == 3'd3, LIMIT_MS * 1e6)
         repeat (10) @(posedge clk);
         #1 force dut.cnt_stem = 20'(CNT_MAX - 3);
         #1 release dut.cnt_stem;
@@ -352,7 +363,7 @@ module seq_tb #(
     // reset mid-count, then a new reading
     nominal(47e3);
     start_pulse();
-    wait (en && !sel);
+    `WAIT_UNTIL(en && !sel, LIMIT_MS * 1e6)
     repeat (777) @(posedge clk);
     #37 rst_n = 1'b0;
     #1 check({en, sel, busy, done, cnt_stem, cnt_ref, err_timeout, err_range, err_chan} == '0,
@@ -367,7 +378,7 @@ module seq_tb #(
     fork
       reading("10k, start while busy", 0, 0, STEM, 1, 1);
       begin
-        wait (en);
+        `WAIT_UNTIL(en, LIMIT_MS * 1e6)
         repeat (3000) @(posedge clk);
         start_pulse();
       end
