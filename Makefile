@@ -41,6 +41,11 @@ recorded: build
 jitter-tran: build
 	for c in tt ss_cold ff_hot; do signoff sim signoff/osavia.toml jitter_tran --corner $$c || exit 1; done
 
+# The sequencer through the stock OpenROAD flow, by hand (figures printed, work in build/flow)
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 run: build
 	signoff sim signoff/osavia.toml whole --corner tt
 

@@ -1,21 +1,142 @@
-# osavia_seq: the sequencer's description (not built yet)
+# osavia_seq: the reading sequencer
 
-The sequencer is not built yet. It stands in signoff/pending (keys `sequencer`, `sequencer_bench`,
-`sequencer_reset` and `sequencer_flow`), as do its rows logic_bench, logic_reset, flow_setup,
-flow_hold and flow_route. This page is the project's description of it, with the rules that the
-second review of the plan added (P1 and P3 in doc/design_review.rst).
+osavia_seq (rtl/osavia_seq.sv) runs one reading of the front end. When a start is taken it holds
+EN low for 20 us so that CT discharges, enables osavia_afe on the stem (SEL=1) and counts the
+10 MHz clock over 64 periods of OSC, then selects the reference (SEL=0) and counts 64 periods
+again, and drops EN. The host computes Rstem = Rref * cnt_stem / cnt_ref. The counts, done and the
+error flags stay on the outputs until the next start is taken. A reading of a 10 kOhm stem keeps EN
+high for 10.2 ms, one of 47 kOhm for 13.7 ms (digital bench, nominal thresholds).
 
-Ports: clk (10 MHz) rst_n start osc -> en sel busy done cnt_stem[19:0] cnt_ref[19:0] err_timeout
-err_range err_chan.
+Each count is 64 periods times 10 MHz, so 887 counts a kOhm at the nominal period of
+1.386 R C0: 8,872 at 10 kOhm, 88,722 for the 100 kOhm reference and 177,445 at 200 kOhm.
 
-Sequence: rst_n asserted asynchronously and released through a synchroniser; start synchronised and
-ignored while busy. An OSC-clocked period counter, reset while EN=0, marks the 64-period window, and
-only its output crosses into clk through two flops (review R7). EN=1 with SEL=1, skip 2 periods,
-count clk over 64 periods; SEL=0, skip 2, count 64; EN=0, done. EN stays low >= 20 us between
-readings so that CT discharges. A parameter interleaves the channels in blocks (8 x (8 stem + 8
-reference)); the default is 64 then 64 (R9). Every error ends the reading with EN=0, done=1 and a
-flag naming the channel (R8). Counters saturate. Idle counters are clock-gated and the clock stops
-when idle (R11).
+## Ports
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | count clock, 10 MHz, free-running |
+| rst_n | in | 1 | reset, active low; asserts asynchronously and is released through two flops |
+| start | in | 1 | a rising edge starts a reading; two synchroniser flops, so it must be high for one clk period at least; ignored while busy |
+| osc | in | 1 | OSC of osavia_afe |
+| en | out | 1 | EN of osavia_afe |
+| sel | out | 1 | SEL of osavia_afe: 1 stem, 0 reference |
+| busy | out | 1 | high from the start taken to the end of the reading |
+| done | out | 1 | high from the end of a reading to the next start taken |
+| cnt_stem | out | 20 | clk cycles over the stem's 64 periods |
+| cnt_ref | out | 20 | clk cycles over the reference's 64 periods |
+| err_timeout | out | 1 | the reading ended on a timeout |
+| err_range | out | 1 | the reading ended on a count out of range |
+| err_chan | out | 1 | channel of the error: 1 stem, 0 reference; 0 when neither flag is set |
+
+Every output is a register that reset clears, so no output is unknown after reset. The parameter
+INTERLEAVE (default 0) selects the channel order described below. For ngspice's d_cosim the inputs
+form one vector (clk, rst_n, start, osc) and the outputs another, in the order of the table.
+
+## Operation
+
+| state | code | EN | SEL | leaves when | next state |
+|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | a start is taken | DISCHARGE |
+| DISCHARGE | 1 | 0 | 0 | 200 clk have passed | STEM_SKIP |
+| STEM_SKIP | 2 | 1 | 1 | the window marker is seen, or 2^15 clk | STEM_COUNT, or the end with err_timeout |
+| STEM_COUNT | 3 | 1 | 1 | the marker falls, or 2^19 clk | REF_SKIP, or the end with an error |
+| REF_SKIP | 4 | 1 | 0 | the marker is seen, or 2^15 clk | REF_COUNT, or the end with err_timeout |
+| REF_COUNT | 5 | 1 | 0 | the marker falls, or 2^19 clk | the end, or STEM_SKIP of the next block |
+
+The codes are those of the RTL; synthesis may encode the states otherwise. At the end of a reading
+the sequencer drops EN, SEL and busy, raises done and sets the flags, and returns to IDLE.
+
+The window is made in OSC's own domain. A period counter clocked by OSC is cleared asynchronously
+while EN is low and for one clk at each change of SEL. The first OSC rising edge after its release
+synchronises the release, the counter counts from the second, and the window marker rises at the
+third edge and falls 64 periods later. So after each change of SEL two whole periods are skipped
+(and the partial one in which SEL changed), and after EN rises the start-up period as well. Only
+the marker crosses into the clock domain, through two flops, and the counters count clk cycles
+while the synchronised marker is high. A count is within one of 64 T / 100 ns for an OSC period T.
+With a shorted stem the loop runs at 2 to 16 MHz (review R7), and the counter still counts its
+periods: the stem count is 40 to 320, far below the 887 of 1 kOhm, and no frequency near 10 MHz can
+alias into a plausible reading.
+
+The discharge wait is the first state of every reading, so EN stays low for at least 20 us
+between readings whatever the timing of the start, and after a reset. A start given right after
+done is taken at once and EN rises 20 us later. A start while busy is high is ignored, including
+during the discharge wait.
+
+In the interleaved mode (INTERLEAVE = 1, review R9) the reading runs 8 blocks, each of 8 stem
+periods and then 8 reference periods, and each half has its own skip of two periods after SEL
+changes. The counts accumulate over the blocks, so the totals and limits are those of the default
+mode. Each of the 8 windows adds its own quantisation, so a count is within 8 of 64 T / 100 ns,
+and the skips make a reading longer (13.4 ms at 10 kOhm).
+
+## Errors and limits
+
+| condition | checked | flag | err_chan |
+|---|---|---|---|
+| no window start within 2^15 clk (3.28 ms) of a channel's start | in the skip states | err_timeout | that channel |
+| no window end within 2^19 clk (52.4 ms) of its start | in the count states | err_timeout | that channel |
+| cnt_stem below 887 (1 kOhm) or saturated at 1,048,575 | when the stem's last window ends | err_range | 1 |
+| cnt_ref below 57,655 or above 164,095 | when the reference's last window ends | err_range | 0 |
+
+Every error ends the reading at once with EN=0, done=1 and busy=0, and the counts keep what was
+counted. A stem error ends the reading before the reference is counted. The 20-bit counters
+saturate and never wrap. With the timeouts above no window can reach saturation (a loop slow enough
+for it meets the skip timeout first), so saturation is a guard, which the digital bench checks by
+forcing the counter.
+
+With nominal thresholds the default mode reads stems from 1 kOhm to about 590 kOhm, where 64
+periods reach 2^19 clk. Beyond that the reading ends with err_timeout on the stem, and from about
+720 kOhm it does so in the skip state. An open stem or an open Rref stops the loop and ends in the
+skip timeout of that channel, so the two are told apart. A 1.3 MOhm stem ends with err_timeout on
+the stem, never with a wrapped count.
+
+## Clock gating
+
+Three latch-based gates stop the clock of the registers that have nothing to do (review R11). Each
+is a latch that is transparent while clk is low and an AND of clk with the latched enable, so the
+gated clock has no glitch. The first clocks the state register, the timer and the marker's
+synchroniser while busy is high. The other two clock cnt_stem and cnt_ref only in their own
+channel's windows and at the clear when a start is taken. In IDLE only the five synchroniser flops
+and the three latches see clk. We chose a latch and an AND in the RTL over an instance of
+sky130_fd_sc_hd__dlclkp_1 because the same source then runs in Icarus, alone or through d_cosim,
+with no model of a kit cell. Yosys maps it to sky130_fd_sc_hd__dlxtn_1 and an and2, the stock
+flow's clock tree synthesis builds a tree after each gate, and OpenSTA times each gate's enable as
+a clock-gating check.
+
+## Verification
+
+`python3 scripts/logic.py` (the command bench `logic`) compiles the RTL with Icarus into its run
+folder and prints two figures. The reset test (benches/logic/reset_tb.sv) asserts rst_n at
+power-up with every input unknown, with the clock, OSC and start toggling, inside the stem window
+and the reference skip with start and OSC unknown, as a 2 ns pulse, and with the clock stopped,
+and counts the output bits that are X or Z at 16 points after reset: `reset_unknowns = 0`. The
+digital bench (benches/logic/seq_tb.sv) runs 30 readings in the default mode and 29 in the
+interleaved mode against a behavioural oscillator of the loop's equations, and prints
+`digital_failures = 0` (291 and 281 checks). Its cases are 10, 47 and 200 kOhm, the slowest allowed
+loop at 200 kOhm (1.71 V, VSPH at 0.8 VDD, VSPL at 0.45 V, C0 +5%), measured corner thresholds,
+reference counts just inside and outside 57,655 and 164,095, stem counts of 860 and 915, a shorted
+stem at 2 to 16 MHz, a shorted Rref, an open stem and an open Rref, 1.3 MOhm, a stem period of
+0.9 ms, a loop that stops inside a window, a forced saturation, a reset in a window and a new
+reading, a start while busy, and back-to-back readings. It also checks that EN stays low 200 clk
+before every reading, that each counter is clocked once for each count, and that no gated clock
+runs while idle. The bench needs no analog simulation and runs in about 30 s.
+
+`python3 flow/run.py` (the command bench `flow`, or by hand into build/flow) takes osavia_seq
+through the kit's stock OpenROAD flow on sky130hd with flow/config.mk and flow/constraint.sdc: a
+10 MHz clock, OSC constrained at 20 MHz in its own asynchronous group, rst_n and start as
+asynchronous inputs, and a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners. Its run gave the figures below (163 s of wall time, 225 s of CPU).
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 45.58 ns | 48.56 ns |
+| worst hold slack | 0.250 ns | 0.097 ns |
+| power at 10 MHz, every clock running | 70.8 uW | 97.5 uW |
+| leakage | 3.78 uW | 0.197 uW |
+
+The routed block has 657 cells (95 of them flops and latches) on 5,719 um2, with no router DRC or
+antenna violation and no KLayout DRC error. The power is OpenSTA's vectorless estimate with every
+clock running at its constraint, the gated ones and OSC at 20 MHz included, so it bounds the power
+during a reading from above. The flow's own `make lvs` fails as installed and is not run.
 
 ## Rules from the second review of the plan
 
