@@ -1,0 +1,330 @@
+# Cases of the logic bench (scripts/logic_cosim.py, deck template benches/logic/seq_cosim.sp).
+#
+# Each case is one ngspice run of osavia_seq (Icarus, d_cosim) around the model of osavia_afe with the
+# board of benches/fixture.inc. Fields:
+#   vdd, vsph, vspl (V), c0 (F), rstem, rref (Ohm): the board and the model's thresholds
+#   model: other model parameters; every one not named keeps model/osavia_afe.va's default
+#   interleave: 1 compiles the RTL with INTERLEAVE = 1
+#   start: "normal" (three clock cycles) or "one_cycle"; reset_at: rst_n pulsed low for 1 us there (s)
+#   stop: the fixed simulated stop time (s), about 5% past the expected end of the reading
+#   tmax: the largest time step (s), 100 ns unless set
+#   expect: the flags at the stop time; counts: channels whose every window is checked against OSC
+#   timeout_state: the state whose time-out ends the reading (stem_skip, ref_skip, stem_count, ref_count)
+#   ref_landing: [min, max] that the reference window's OSC edges (x 10 MHz) must fall in
+#   ref_osc_mhz: [min, max] of the reference channel's OSC frequency over its window
+#
+# Thresholds: the slowest allowed ones are the specification's budget (VSPH 1.2 + 0.15 V, VSPL
+# 0.6 - 0.15 V) at the lowest supply 1.71 V with C0 + 5% (doc/sequencer.md, rule 1). The corners' are
+# the trigger bench's crossings as CI measured them (bench trig: tt 1.2005/0.5930 V at 1.8 V, ss_cold
+# 1.1339/0.5302 V at 1.71 V, ff_hot 1.2317/0.6621 V at 1.89 V). The model bench does not print its
+# fitted parameters on this branch yet, so td, rup, rdn, rhdr, iq and the supply coefficients are the
+# model's defaults in every case but those that set them.
+#
+# Rref of the range cases: the model's reference period at tt thresholds, 1.8 V and 1 nF, measured with
+# the model alone (EN = 1, SEL = 0, mean of rising edges 3 to 13): 89.795 us at 63.19 kOhm, 90.404 us at
+# 63.63 kOhm, 256.68 us at 180.79 kOhm, 256.08 us at 180.35 kOhm, so 64 periods x 10 MHz give 57,469,
+# 57,859, 164,275 and 163,889 counts against the limits 57,655 and 164,095.
+#
+# Shorted reference: Rref 1 mOhm puts the drive straight onto C0, so the loop runs at the speed of the
+# drive and its delay. Runs of the model alone with a 1 ns step set td = 220 ns (2.02 MHz), 66 ns
+# (4.02 MHz) and 13.5 ns (7.99 MHz) with the default drive, and rup 44 / rdn 34 Ohm with td = 2 ns
+# for about 16 MHz. These runs take a 2 ns step (tmax): at the default 100 ns the model's fast loop
+# runs 10 to 25% fast (19.7 MHz for 16). Their stem is 2.2 kOhm (about 2,000 counts, above the
+# 1 kOhm err_range floor of 887) to keep the short step cheap.
+# Open means 1 TOhm.
+
+[[case]]
+name = "slow_10k"
+why = "default mode, slowest allowed thresholds, short stem"
+vdd = 1.71
+vsph = 1.35
+vspl = 0.45
+c0 = 1.05e-9
+rstem = 10e3
+rref = 100e3
+stop = 19.5e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "slow_47k"
+why = "default mode, slowest allowed thresholds, mid stem"
+vdd = 1.71
+vsph = 1.35
+vspl = 0.45
+c0 = 1.05e-9
+rstem = 47e3
+rref = 100e3
+stop = 26e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "slow_200k"
+why = "second review case 3: the longest legal reading (stem window about 316,000 clk) completes with no flag"
+vdd = 1.71
+vsph = 1.35
+vspl = 0.45
+c0 = 1.05e-9
+rstem = 200e3
+rref = 100e3
+stop = 53e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "tt_47k"
+why = "tt thresholds from the trig bench, a good reading has err_range = 0"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 47e3
+rref = 100e3
+stop = 15e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "ss_cold_10k"
+why = "ss_cold thresholds from the trig bench, a good reading has err_range = 0"
+vdd = 1.71
+vsph = 1.1339
+vspl = 0.5302
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+stop = 11.8e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "ff_hot_200k"
+why = "ff_hot thresholds from the trig bench, a good reading has err_range = 0"
+vdd = 1.89
+vsph = 1.2317
+vspl = 0.6621
+c0 = 1e-9
+rstem = 200e3
+rref = 100e3
+stop = 27e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "ref_low_out"
+why = "reference count about 190 below 57,655 raises err_range naming the reference"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 63.19e3
+stop = 7.6e-3
+counts = ["stem", "ref"]
+ref_landing = [57355, 57555]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_low_in"
+why = "reference count about 200 above 57,655 gives err_range = 0"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 63.63e3
+stop = 7.6e-3
+counts = ["stem", "ref"]
+ref_landing = [57755, 57955]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "ref_high_out"
+why = "reference count about 180 above 164,095 raises err_range naming the reference"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 180.79e3
+stop = 19.3e-3
+counts = ["stem", "ref"]
+ref_landing = [164195, 164395]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_high_in"
+why = "reference count about 200 below 164,095 gives err_range = 0"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 180.35e3
+stop = 19.3e-3
+counts = ["stem", "ref"]
+ref_landing = [163795, 163995]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "ref_short_2mhz"
+why = "shorted reference at 2 MHz: the count still follows OSC and err_range names the reference"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 2.2e3
+rref = 1e-3
+model = { td = 220e-9 }
+tmax = 2e-9
+stop = 0.32e-3
+counts = ["stem", "ref"]
+ref_osc_mhz = [1.8, 2.2]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_short_4mhz"
+why = "shorted reference at 4 MHz"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 2.2e3
+rref = 1e-3
+model = { td = 66e-9 }
+tmax = 2e-9
+stop = 0.32e-3
+counts = ["stem", "ref"]
+ref_osc_mhz = [3.6, 4.4]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_short_8mhz"
+why = "shorted reference at 8 MHz, near the clock"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 2.2e3
+rref = 1e-3
+model = { td = 13.5e-9 }
+tmax = 2e-9
+stop = 0.32e-3
+counts = ["stem", "ref"]
+ref_osc_mhz = [7.2, 8.8]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_short_16mhz"
+why = "shorted reference at 16 MHz, above the clock: the OSC-clocked window keeps the count right"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 2.2e3
+rref = 1e-3
+model = { td = 2e-9, rup = 44, rdn = 34 }
+tmax = 2e-9
+stop = 0.32e-3
+counts = ["stem", "ref"]
+ref_osc_mhz = [14.4, 17.6]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 1, err_chan = 0 }
+
+[[case]]
+name = "ref_open"
+why = "open reference: no OSC edge after SEL falls, the reference skip times out after 2^15 clk"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 1e12
+stop = 4.6e-3
+counts = ["stem"]
+timeout_state = "ref_skip"
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "stem_open"
+why = "open stem: no OSC edge after EN rises, the stem skip times out after 2^15 clk"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 1e12
+rref = 100e3
+stop = 3.6e-3
+counts = []
+timeout_state = "stem_skip"
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 1 }
+
+[[case]]
+name = "stem_1m3"
+why = "1.3 MOhm stem: the window would open at the third rising OSC edge after arm, about 6.0 ms after EN (first edge at 1.4 ms, period 1.8 ms), so the 3.28 ms stem skip time-out ends the reading first"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 1.3e6
+rref = 100e3
+stop = 3.6e-3
+counts = []
+timeout_state = "stem_skip"
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 1 }
+
+[[case]]
+name = "reset_mid_count"
+why = "rst_n pulsed low in the stem window of a first reading, then a start and a good reading"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+reset_at = 0.5e-3
+stop = 11.8e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "start_one_cycle"
+why = "start high for one clock cycle (one rising clk edge) is taken"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+start = "one_cycle"
+stop = 11.2e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "interleave_10k"
+why = "INTERLEAVE = 1: 8 blocks of 8 stem and 8 reference periods, short stem"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+interleave = 1
+stop = 14.6e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
+name = "interleave_200k"
+why = "INTERLEAVE = 1 with a long stem"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 200e3
+rref = 100e3
+interleave = 1
+stop = 39.5e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
