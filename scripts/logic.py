@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Osavia logic bench: the sequencer's reset test and its digital readings in Icarus."""
+"""Osavia logic bench: the sequencer's reset test and digital readings in Icarus, and its self-checking
+bench around the model in ngspice through d_cosim."""
 
 import os
 import re
@@ -93,11 +94,26 @@ def digital_case(work):
     return {"digital_failures": sum(failures)}
 
 
-# The mixed-signal bench (ngspice with the model of osavia_afe and this RTL through d_cosim)
-# joins as one more case here and prints failures.
+def cosim_case(work):
+    """The self-checking bench around the model: ngspice with the Verilog-A osavia_afe and this RTL
+    through d_cosim, case by case (scripts/logic_cosim.py, tests/cases/logic.toml)."""
+    import logic_cosim
+
+    try:
+        logic_cosim.self_test()
+        failures, broken = logic_cosim.run_bench(os.path.join(work, "cosim"),
+                                                 out=lambda line: print(line, flush=True))
+    except logic_cosim.RunError as error:
+        raise BenchError(str(error))
+    if broken:
+        raise BenchError(f"{broken} mixed-signal runs failed")
+    return {"failures": failures}
+
+
 CASES = {
     "reset": reset_case,
     "digital": digital_case,
+    "cosim": cosim_case,
 }
 
 

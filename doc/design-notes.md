@@ -239,3 +239,34 @@ signoff/osavia.toml BENCH --corner C`).
   gates are strapped at both ends (about 2 Ohm of series resistance instead of about 8), and the
   driver's 25 um PMOS fingers, contacted at one end, add about 0.1 ns of gate delay by estimate;
   neither is simulated.
+
+## osavia_seq and its benches
+
+- **No reset edge at time zero.** The first digital bench declared `rst_n = 1'b0`, which gives
+  the asynchronous reset no edge, so the outputs stayed unknown and the bench's oscillator spun in
+  a zero-delay loop until the run was killed for memory. Fix: the bench drives the reset in its
+  initial block, and its oscillator waits for `en === 1`.
+- **A bench time limit shorter than a reading.** A 10 ms limit cut the 10.2 ms reading at 10 kOhm
+  and read as a failure. Fix: 100 ms, above the longest legal reading (about 47 ms, the slowest
+  allowed loop at 200 kOhm).
+- **Icarus 12 against 13.** /usr/bin's Icarus 12 rejects `return` in a task and whole-array
+  assignment, and its vvp crashes on `fork/join_any` with `disable fork` in automatic tasks. Fix:
+  the benches poll instead, and run on both; PATH gives Icarus 13.
+- **A bench that hung under the planted fault** (waiting for SEL to fall, which never comes when
+  the period counter stops at 63). Fix: every wait in the benches has a limit in clock cycles.
+- **d_cosim lost OSC edges.** With d_cosim's default 1 ns output delay, the bench around the
+  model counted 44,102 against 42,765 at 47 kOhm (tt thresholds): a diagnostic log showed the
+  period counter skipping whole OSC cycles. Cause: d_cosim cuts ngspice's step when an output
+  (the counter bits, every clock) lies more than its delay in the past, and an input event in the
+  cut part of the step is lost. Fix: `delay=150n`, above the deck's 100 ns largest step; the
+  time reversals went from about 1,000 a run to none, and every count matched its OSC edges.
+- **The flow's RTL path.** flow/config.mk found no RTL while its project-root variable was
+  evaluated lazily against the stock flow's Makefile. Fix: an immediate assignment (`:=`).
+- **Slack per corner.** This OpenROAD (26Q2) has no `report_worst_slack -corner`. Fix:
+  flow/run.py uses `find_timing_paths -scenes` and checks that the worst agrees with the flow's
+  own figure.
+- **Port buffers.** The stock flow buffered ports with delay cells. Fix: `BUFFER_PORTS_ARGS`
+  names sky130_fd_sc_hd__buf_2.
+- **No idle power from the flow.** Forcing the clock gates off with set_case_analysis made
+  report_power crash (signal 11), so the flow gives only its vectorless figure, which takes every
+  clock as running (an upper bound for a reading, and no idle figure).
