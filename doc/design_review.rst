@@ -68,13 +68,16 @@ Findings
        into a plausible reading; peaks of 12..50 mA.
      - high
      - OSC-clocked window marker in the sequencer; drive path metal for 25 mA.
-     - recorded run R7 (below); logic bench (not built yet)
+     - recorded run R7 (below); bench logic, cases ref_short_2mhz..16mhz (a shorted reference at
+       2 to 16 MHz: each count matches its OSC edges, err_range names the reference); row logic_bench
    * - R8
      - An open stem hangs the skip phase; an open Rref reads as an open stem; a wrapping counter
        reads 1.3 MOhm as 118 kOhm; rst_n and start unsynchronised.
      - high
      - Timeout in every wait state, flags naming the channel, saturating counters (doc/sequencer.md).
-     - logic bench (not built yet)
+     - bench logic, cases stem_open, ref_open, stem_1m3 (err_timeout naming the channel),
+       reset_mid_count, start_one_cycle; benches/logic/reset_tb.sv; rows logic_bench, logic_reset,
+       logic_digital
    * - R9
      - The Dokic thresholds are not ratiometric: 10 mV of supply change between the windows costs
        0.5..1.1 %.
@@ -92,12 +95,16 @@ Findings
      - The sequencer is in no power budget and would break the 100 nA idle row if counted.
      - low
      - The power and idle benches read the macro's VDD alone; the sequencer has its own figures.
-     - benches power.sp and idle.sp; flow power figure (not built yet)
+     - benches power.sp and idle.sp; bench flow (the sequencer's power at 10 MHz and its leakage,
+       each of the flow's corners); clock gates in rtl/osavia_seq.sv, checked idle by
+       benches/logic/seq_tb.sv
    * - P1
      - The reference range check (0.8..1.25 of nominal) rejects parts whose analog rows pass.
      - high
      - Reference window 0.65..1.85 of the nominal 88,700 counts (doc/sequencer.md).
-     - logic bench (not built yet)
+     - bench logic, cases ref_low_out, ref_low_in, ref_high_out, ref_high_in (about 200 counts
+       either side of each limit) and each corner's thresholds (tt_47k, ss_cold_10k, ff_hot_200k:
+       err_range = 0); row logic_bench
    * - P2
      - The unselected REF PMOS is held off only to the logic rail when SEL comes from 1.71 V.
      - medium
@@ -108,7 +115,8 @@ Findings
        out.
      - high
      - Skip states 2^15 clk, counting windows 2^19 clk (doc/sequencer.md).
-     - logic bench (not built yet)
+     - bench logic, case slow_200k (the slowest allowed loop at 200 kOhm completes with no flag)
+       and stem_open (err_timeout at the skip's 2^15 clk); row logic_bench
    * - J1
      - The first jitter method held the trigger 5 mV before each threshold, where the gain CT->N is
        only 1.7 V/V at VSPH, and its figure moved with that choice (0.141 % at 5 mV, 0.078 % at
