@@ -120,6 +120,23 @@ reading, a start while busy, and back-to-back readings. It also checks that EN s
 before every reading, that each counter is clocked once for each count, and that no gated clock
 runs while idle. The bench needs no analog simulation and runs in about 30 s.
 
+The same command then runs the self-checking bench around the model (scripts/logic_cosim.py,
+benches/logic/seq_cosim.sp) and prints `failures`. ngspice runs the Verilog-A model of osavia_afe
+(model/osavia_afe.va, compiled by OpenVAF into the run folder) on the board fixture (VDD through
+1 Ohm, C0 1 nF, Rref, the stem, 5 pF on each pad), and the RTL in Icarus through d_cosim
+(simulation "ivlng", inputs clk, rst_n, start, osc as one vector, the outputs as another); EN and
+SEL reach the model through 1 ns bridges. Each of the 21 cases of tests/cases/logic.toml is its own
+ngspice run, two at a time. The bench finds the OSC edges that open and close each counting window,
+as the period counter defines them, and expects each window's count within 2 of
+(t_close - t_open) x 10 MHz: one count is quantisation, the other margin for where the edge is read.
+It checks the flags at the end of the reading, the state whose timeout ended it, and that no output
+is ever unknown. The cases: the default mode at 10, 47 and 200 kOhm with the slowest allowed
+thresholds; each corner's thresholds from the trig bench; reference counts about 200 counts either
+side of 57,655 and 164,095; a shorted reference oscillating at 2, 4, 8 and 16 MHz; an open
+reference, an open stem and a 1.3 MOhm stem; a reset inside a window; a one-cycle start; the
+interleaved mode at 10 and 200 kOhm. d_cosim's output delay is 150 ns, above the deck's largest
+step, because a shorter delay lets it cut steps and lose OSC edges (doc/design-notes.md).
+
 `python3 flow/run.py` (the command bench `flow`, or by hand into build/flow) takes osavia_seq
 through the kit's stock OpenROAD flow on sky130hd with flow/config.mk and flow/constraint.sdc: a
 10 MHz clock, OSC constrained at 20 MHz in its own asynchronous group, rst_n and start as
