@@ -12,15 +12,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout jitter-tran recorded
+.PHONY: run check build sim tools layout model jitter-tran recorded
 
 tools:
 	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
 # The circuits are SPICE netlists that the benches read as they are; the layout is drawn here.
-# The Verilog-A model and the sequencer will be built here when they exist (signoff/pending).
-build: tools layout
+# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi); the sequencer will be
+# built here when it exists (signoff/pending).
+build: tools layout model
+
+model: build/osavia_afe.osdi
+
+build/osavia_afe.osdi: model/osavia_afe.va
+	@mkdir -p build
+	@command -v openvaf >/dev/null || { echo "missing tool: openvaf" >&2; exit 1; }
+	openvaf model/osavia_afe.va -o $@ > build/osavia_afe.openvaf.log 2>&1 \
+	  || { cat build/osavia_afe.openvaf.log >&2; rm -f $@; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)

@@ -23,7 +23,8 @@ Cwo out 0 3f
 .ic v(in)=0
 
 .csparam vsup={vdd}
-.csparam tstop={14*1.386*rloop*c0}
+* 24 nominal periods: falls 3..11 stay inside the run with VSPH far off (the model bench fits a slipped trigger too)
+.csparam tstop={24*1.386*rloop*c0}
 .save v(in) v(out) v(drv) i(vit)
 .control
 let vh = 0.5*vsup
