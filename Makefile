@@ -6,13 +6,14 @@
 #   make sim BENCH=name CORNER=tt    one bench at one corner, while designing
 #   make layout  draws osavia_afe into build/osavia_afe.gds (Magic, from layout/osavia_afe.tcl)
 #   make jitter-tran, make recorded   the recorded runs outside CI (doc/design_review.rst)
+#   make model-records   the long records on the Verilog-A model (doc/model.md)
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout model jitter-tran recorded
+.PHONY: run check build sim tools layout model jitter-tran recorded model-records
 
 tools:
 	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
@@ -45,6 +46,10 @@ build/osavia_afe.gds: $(LAYOUT_SRC)
 # Recorded runs outside CI: the crossings and the review's recorded cases (table in build/recorded).
 recorded: build
 	python3 scripts/recorded.py
+
+# Long records on the model at the three corners (doc/model.md; tables in build/model_records).
+model-records: build
+	python3 scripts/model_records.py
 
 # Seeded transient check of the jitter estimate, at the three corners (about 3 CPU-minutes each).
 jitter-tran: build

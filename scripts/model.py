@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STEMS = (10e3, 100e3, 200e3)
 C0 = 1e-9
 CPAD = 5e-12
+RREF = 100e3
 # ratio.sp's step rule; rising OSC edges 1 and 2 settle, the mean period is over edges 3 to 3 + NMEAS
 NMEAS = 2
 # the transistors' run length is set from the design's thresholds with 8% to spare (their own
@@ -172,25 +173,30 @@ def run_length(rstem, vdd, vsph, vspl, spare, nmeas=NMEAS):
     return (1 + spare) * rc * (first + (2 + nmeas) * cycle) + 1e-6
 
 
-def loop_deck(header, netlist, rstem, vdd, params=None, osdi=None, nmeas=NMEAS, extra="", control=""):
-    """The stem channel (SEL high throughout) from EN at 2 us: mean period over rising OSC edges 3 to 3 + nmeas.
-    With params, the model (compiled into osdi) stands for the macro, and its own thresholds and lag
-    set the run's length."""
-    tmax = step(rstem)
+def loop_deck(header, netlist, rstem, vdd, params=None, osdi=None, nmeas=NMEAS, channel="stem", extra="", pre="",
+              control=""):
+    """One channel from EN at 2 us, SEL high throughout (stem) or low from 1 ns (ref): mean period over
+    rising OSC edges 3 to 3 + nmeas. With params, the model (compiled into osdi) stands for the macro,
+    and its own thresholds and lag set the run's length. extra: more netlist lines; pre: control
+    lines before the transient; control: after it."""
+    rloop = rstem if channel == "stem" else RREF
+    tmax = step(rloop)
     if params is None:
-        tstop = 2e-6 + run_length(rstem, vdd, VSPH_DESIGN, VSPL_DESIGN, 0.08, nmeas)
+        tstop = 2e-6 + run_length(rloop, vdd, VSPH_DESIGN, VSPL_DESIGN, 0.08, nmeas)
     else:
-        tstop = 2e-6 + run_length(rstem, vdd, params["vsph"], params["vspl"], 0.04, nmeas) + 4 * (3 + nmeas) * params["td"]
+        tstop = 2e-6 + run_length(rloop, vdd, params["vsph"], params["vspl"], 0.04, nmeas) + 4 * (3 + nmeas) * params["td"]
     kind = "model" if params is not None else "transistors"
-    lines = [f"Osavia {kind} loop, stem {rstem:g} Ohm",
-             f".param rstem={rstem:g} ten=2u tsel=1 toff=1",
+    tsel = "1" if channel == "stem" else "1n"
+    lines = [f"Osavia {kind} loop, {channel} channel, stem {rstem:g} Ohm",
+             f".param rstem={rstem:g} ten=2u tsel={tsel} toff=1",
              fixture(header, netlist, params, extra),
              ".csparam vlog_c={vlogic}",
              ".save v(osc) v(vdda) i(vimeas)",
              ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
-    lines += [f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
+    lines += [pre,
+              f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
               "let half = vlog_c/2",
               "meas tran t_a when v(osc)=$&half rise=3",
               f"meas tran t_b when v(osc)=$&half rise={3 + nmeas}",
