@@ -20,7 +20,7 @@ STEMS = (10e3, 100e3, 200e3)
 C0 = 1e-9
 CPAD = 5e-12
 RREF = 100e3
-# ratio.sp's step rule; rising OSC edges 1 and 2 settle, the mean period is over edges 3 to 3 + NMEAS
+# rising OSC edges 1 and 2 settle; the mean period is over edges 3 to 3 + NMEAS
 NMEAS = 2
 # the transistors' run length is set from the design's thresholds with 8% to spare (their own
 # thresholds and delay lengthen it by up to 3.5%), so that a slipped leaf does not change it
@@ -68,11 +68,11 @@ def need(values, name, where):
     return value
 
 
-def block_deck(bench, header, netlist, extra=""):
+def block_deck(bench, header, netlist):
     """A block bench as it is, its .include ../circuits/... lines replaced by the corner's header and netlist."""
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*circuits/", line, re.I)]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", extra, *body]) + "\n"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def compile_model(folder):
@@ -92,8 +92,8 @@ def fit(folder, header, netlist, vdd):
     ksph, kspl   trig.sp: static points of a second trigger on vdd + dvsup_hi_v, less those at vdd,
                  over dvsup_hi_v (V/V)
     td           trigger delay at 60 mV/us (the 10 kOhm loop's slew, where delay weighs most) plus the
-                 driver's delay, mean of the two edges: (up + fall + dn + rise)/2. The model's lag has
-                 a charge delay of exactly td, as a delay of fast edges has.
+                 driver's delay, mean of the two edges: (up + fall + dn + rise)/2. The model's drive
+                 switches td after its decision, with an edge of about a nanosecond.
     rup          hdr ron_ohm + drv rout_up_ohm + sw ron_stem_p_ohm (pad drawn up to VDD)
     rdn          drv rout_dn_ohm + sw ron_stem_n_ohm (pad pushed down to VSS)
     rhdr         hdr ron_ohm (lowers the trigger's supply VDDI by the drive current)

@@ -15,6 +15,7 @@ Fails (exit 1) when any run fails or a figure is missing. Runs two ngspice at a 
 """
 import concurrent.futures
 import csv
+import math
 import os
 import re
 import subprocess
@@ -117,10 +118,18 @@ def write_csv(name, header, rows):
             w.writerow([f"{x:.7g}" if isinstance(x, float) else x for x in row])
 
 
+def cell(x):
+    if isinstance(x, float):
+        return "" if math.isnan(x) else f"{x:.5g}"
+    return str(x)
+
+
 def table(title, header, rows):
+    """A markdown table; stems (in Ohm, second column) are shown in kOhm."""
     out = [f"### {title}", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for row in rows:
-        out.append("| " + " | ".join(f"{x:.5g}" if isinstance(x, float) else str(x) for x in row) + " |")
+        shown = [row[0], f"{row[1] / 1e3:g}", *row[2:]] if len(row) > 1 and header[1].startswith("stem") else row
+        out.append("| " + " | ".join(map(cell, shown)) + " |")
     return "\n".join(out) + "\n"
 
 
@@ -166,7 +175,7 @@ def main():
     md.append(table("Fitted parameters, and the model bench's period errors against the extracted macro", fit_head, fit_rows))
     write_csv("ratio_vs_stem.csv", ["corner", "rstem_ohm", "t_stem_us", "t_ref_us", "ratio_err_pct"], rows)
     md.append(table("(a) Ratio error against Rref = 100 kOhm (model)",
-                    ["corner", "stem (Ohm)", "T stem (us)", "T ref (us)", "ratio error (%)"], rows))
+                    ["corner", "stem (kOhm)", "T stem (us)", "T ref (us)", "ratio error (%)"], rows))
 
     rows = []
     for name, c in corners.items():
@@ -182,7 +191,7 @@ def main():
     write_csv("supply.csv", ["corner", "rstem_ohm", "t_us", "dt_vsph_1mv_us", "dt_per_v_rc0", "expected_per_v_rc0",
                              "measured_over_expected", "dt_per_mv_vdd_pct"], rows)
     md.append(table("(b) Supply sensitivity (model): VSPH + 1 mV, and VDD +-10 mV",
-                    ["corner", "stem (Ohm)", "T (us)", "dT, VSPH +1 mV (us)", "dT/dVSPH (R C0 per V)",
+                    ["corner", "stem (kOhm)", "T (us)", "dT, VSPH +1 mV (us)", "dT/dVSPH (R C0 per V)",
                      "1/(VDD-VSPH) + 1/VSPH (per V)", "measured/expected", "dT/dVDD (% per mV)"], rows))
 
     rows = []
@@ -197,7 +206,7 @@ def main():
     write_csv("supply_step.csv", ["corner", "rstem_ohm", "err_no_step_pct", "err_stem_then_ref_pct",
                                   "shift_stem_then_ref_pct", "err_ref_then_stem_pct", "shift_ref_then_stem_pct"], rows)
     md.append(table(f"(c) Supply {DV_STEP * 1e3:g} mV higher in the second window (model)",
-                    ["corner", "stem (Ohm)", "error, no step (%)", "stem, then ref +10 mV (%)", "shift (%)",
+                    ["corner", "stem (kOhm)", "error, no step (%)", "stem, then ref +10 mV (%)", "shift (%)",
                      "ref, then stem +10 mV (%)", "shift (%)"], rows))
 
     rows = []
@@ -210,7 +219,7 @@ def main():
                 rows.append([name, r, lead * 1e12, e0, e, (e - e0) / (lead * 1e12)])
     write_csv("lead.csv", ["corner", "rstem_ohm", "lead_pf", "err_no_lead_pct", "err_pct", "shift_per_pf_pct"], rows)
     md.append(table("(d) Lead capacitance on STEM beyond REF's 5 pF (model)",
-                    ["corner", "stem (Ohm)", "lead (pF)", "error, no lead (%)", "error (%)", "shift per pF (%)"], rows))
+                    ["corner", "stem (kOhm)", "lead (pF)", "error, no lead (%)", "error (%)", "shift per pF (%)"], rows))
 
     rows = []
     bench_uw = {}
@@ -226,7 +235,7 @@ def main():
         rows.append(["tt", r, uw, bench_uw.get(r, float("nan"))])
     write_csv("power_tt.csv", ["corner", "rstem_ohm", "model_supply_uw", "transistors_power_bench_uw"], rows)
     md.append(table("(e) Supply power of the macro's VDD pin at tt: model, and the power bench (extracted transistors)",
-                    ["corner", "stem (Ohm)", "model (uW)", "transistors, power bench (uW)"], rows))
+                    ["corner", "stem (kOhm)", "model (uW)", "transistors, power bench (uW)"], rows))
     (OUT / "records.md").write_text("\n".join(md))
     print((OUT / "records.md").read_text())
     return 0
