@@ -1,26 +1,38 @@
-# Osavia: make targets. Needs the sign-off command `signoff` and ngspice on PATH, and the SKY130
-# kit under PDK_ROOT (see README.md).
+# Osavia: make targets. Needs the sign-off command `signoff`, ngspice, Magic, OpenVAF, Icarus, Yosys
+# and OpenROAD with the stock flow in FLOW_HOME on PATH, and the SKY130 kit under PDK_ROOT (README.md).
 #   make run     the main job: the whole circuit at the typical corner (periods and ratio error)
 #   make check   builds what there is from source, runs `signoff run` whole on each configuration
 #                in signoff/, prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 #   make sim BENCH=name CORNER=tt    one bench at one corner, while designing
 #   make layout  draws osavia_afe into build/osavia_afe.gds (Magic, from layout/osavia_afe.tcl)
 #   make jitter-tran, make recorded   the recorded runs outside CI (doc/design_review.rst)
+#   make model-records   the long records on the Verilog-A model (doc/model.md)
+#   make flow    the sequencer through the stock OpenROAD flow, by hand (build/flow)
+#   make datasheet-data   the transistor runs behind the datasheet's plots (scripts/datasheet_plots.py)
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout jitter-tran recorded datasheet-data
+.PHONY: run check build sim tools layout model jitter-tran recorded model-records datasheet-data flow
 
 tools:
 	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
 # The circuits are SPICE netlists that the benches read as they are; the layout is drawn here.
-# The Verilog-A model and the sequencer will be built here when they exist (signoff/pending).
-build: tools layout
+# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi). The command benches model and
+# logic compile their own copies of the model and the RTL into their run folders.
+build: tools layout model
+
+model: build/osavia_afe.osdi
+
+build/osavia_afe.osdi: model/osavia_afe.va
+	@mkdir -p build
+	@command -v openvaf >/dev/null || { echo "missing tool: openvaf" >&2; exit 1; }
+	openvaf model/osavia_afe.va -o $@ > build/osavia_afe.openvaf.log 2>&1 \
+	  || { cat build/osavia_afe.openvaf.log >&2; rm -f $@; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)
@@ -36,6 +48,10 @@ build/osavia_afe.gds: $(LAYOUT_SRC)
 # Recorded runs outside CI: the crossings and the review's recorded cases (table in build/recorded).
 recorded: build
 	python3 scripts/recorded.py
+
+# Long records on the model at the three corners (doc/model.md; tables in build/model_records).
+model-records: build
+	python3 scripts/model_records.py
 
 # Seeded transient check of the jitter estimate, at the three corners (about 3 CPU-minutes each).
 jitter-tran: build
