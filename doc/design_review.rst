@@ -381,9 +381,14 @@ no-fault run is ``--at tie=0 --at tset=30e-6 --at twin=120e-6``.
   package-drop source (a B-source derivative) carried zero current at lpkg = 0. With a package
   inductance of 1 nH carrying the sequencer's current (``--at lpkg=1e-9``), whose drop enters as
   an equivalent current through the 1 Ohm, the first form stopped with a time step too small and
-  the present form did not finish within signoff's 30-minute run limit at either stem. VSS bounce
-  is not modelled (the fixture's VSS is ideal). The case stays open in signoff/pending for a
-  disturbance with inductance or on VSS, and the macro's VDD stays its own pin.
+  the present form did not finish within signoff's 30-minute run limit at either stem. A second
+  attempt ran on the schematic (``--schematic``) with the bench's limit raised to 120 minutes, at
+  10 kOhm, tt: ``signoff sim signoff/osavia.toml rec_supply_clock --corner tt --schematic --samples 0
+  --at rstem=10e3 --at lpkg=1e-9`` finished in about 26 minutes with VDD ripple of 22.3 mV
+  peak-to-peak (2.0 mV on VDDI) and err_pct 0.6730 %, against 0.6670 % with ``--at iseq=0``: +0.006
+  points, 0.0003 %/mV of VDD ripple. The 100 kOhm stem and the extraction were not run with the
+  inductance, and VSS bounce is not modelled (the fixture's VSS is ideal); the macro's VDD stays
+  its own pin.
 - **R7.** With STEM tied to CT the loop runs at 4.4 and 9.4 MHz, inside the sequencer bench's
   planned 2..16 MHz sweep. The switch's high-threshold PMOS saturates at 4 to 14 mA, so the
   short-circuit current stays under the 25 mA that the drive path's metal is sized for. STEM tied to

@@ -16,9 +16,10 @@
 # Thresholds: the slowest allowed ones are the specification's budget (VSPH 1.2 + 0.15 V, VSPL
 # 0.6 - 0.15 V) at the lowest supply 1.71 V with C0 + 5% (doc/sequencer.md, rule 1). The corners' are
 # the trigger bench's crossings as CI measured them (bench trig: tt 1.2005/0.5930 V at 1.8 V, ss_cold
-# 1.1339/0.5302 V at 1.71 V, ff_hot 1.2317/0.6621 V at 1.89 V). The model bench does not print its
-# fitted parameters on this branch yet, so td, rup, rdn, rhdr, iq and the supply coefficients are the
-# model's defaults in every case but those that set them.
+# 1.1339/0.5302 V at 1.71 V, ff_hot 1.2317/0.6621 V at 1.89 V). td, rup, rdn, rhdr, iq and the supply
+# coefficients are the model's defaults in every case but those that set them; the defaults are the
+# typical corner's fit, rounded (signoff sim signoff/osavia.toml model --corner tt: td 30.5 ns, rup 62.8,
+# rdn 38.0, rhdr 21.1 Ohm, iq 14.1 uA, ksph 0.61, kspl 0.28).
 #
 # Rref of the range cases: the model's reference period at tt thresholds, 1.8 V and 1 nF, measured with
 # the model alone (EN = 1, SEL = 0, mean of rising edges 3 to 13): 89.795 us at 63.19 kOhm, 90.404 us at
@@ -26,11 +27,15 @@
 # 57,859, 164,275 and 163,889 counts against the limits 57,655 and 164,095.
 #
 # Shorted reference: Rref 1 mOhm puts the drive straight onto C0, so the loop runs at the speed of the
-# drive and its delay. Runs of the model alone with a 1 ns step set td = 220 ns (2.02 MHz), 66 ns
-# (4.02 MHz) and 13.5 ns (7.99 MHz) with the default drive, and rup 44 / rdn 34 Ohm with td = 2 ns
-# for about 16 MHz. These runs take a 2 ns step (tmax): at the default 100 ns the model's fast loop
-# runs 10 to 25% fast (19.7 MHz for 16). Their stem is 2.2 kOhm (about 2,000 counts, above the
-# 1 kOhm err_range floor of 887) to keep the short step cheap.
+# drive's resistance and its delay. The model's drive switches td after each decision through a lag
+# (doc/model.md), which holds td only when the lag settles between decisions; in a shorted loop it
+# does not, so the frequency is set with the drive's resistance (rup = rdn) and the default td. Runs of
+# the model alone (EN = 1, SEL = 0, 2 ns step, rising OSC edges 3 to 8) gave 2.02 MHz at 305 Ohm,
+# 4.04 MHz at 135 Ohm, 8.19 MHz at 62 Ohm, and 16.6 MHz at 56 Ohm with td = 2 ns. (The first cut of the
+# model, a lag on the drive itself, was aimed with td alone: 220, 66 and 13.5 ns; with the present
+# model those settings ran at 6.7, 7.9 and 11.7 MHz.) These runs take a 2 ns step (tmax): at the
+# default 100 ns the model's fast loop runs fast. Their stem is 2.2 kOhm (about 2,000 counts, above
+# the 1 kOhm err_range floor of 887) to keep the short step cheap.
 # Open means 1 TOhm.
 
 [[case]]
@@ -176,7 +181,7 @@ vspl = 0.5930
 c0 = 1e-9
 rstem = 2.2e3
 rref = 1e-3
-model = { td = 220e-9 }
+model = { rup = 305, rdn = 305 }
 tmax = 2e-9
 stop = 0.32e-3
 counts = ["stem", "ref"]
@@ -192,7 +197,7 @@ vspl = 0.5930
 c0 = 1e-9
 rstem = 2.2e3
 rref = 1e-3
-model = { td = 66e-9 }
+model = { rup = 135, rdn = 135 }
 tmax = 2e-9
 stop = 0.32e-3
 counts = ["stem", "ref"]
@@ -208,7 +213,7 @@ vspl = 0.5930
 c0 = 1e-9
 rstem = 2.2e3
 rref = 1e-3
-model = { td = 13.5e-9 }
+model = { rup = 62, rdn = 62 }
 tmax = 2e-9
 stop = 0.32e-3
 counts = ["stem", "ref"]
@@ -224,7 +229,7 @@ vspl = 0.5930
 c0 = 1e-9
 rstem = 2.2e3
 rref = 1e-3
-model = { td = 2e-9, rup = 44, rdn = 34 }
+model = { td = 2e-9, rup = 56, rdn = 56 }
 tmax = 2e-9
 stop = 0.32e-3
 counts = ["stem", "ref"]

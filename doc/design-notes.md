@@ -270,3 +270,15 @@ signoff/osavia.toml BENCH --corner C`).
 - **No idle power from the flow.** Forcing the clock gates off with set_case_analysis made
   report_power crash (signal 11), so the flow gives only its vectorless figure, which takes every
   clock as running (an upper bound for a reading, and no idle figure).
+
+## The Verilog-A model
+
+- **The model's delay does not hold in a shorted loop.** The model's drive switches where a
+  first-order lag of the decision crosses one half (doc/model.md), which is td after a decision only
+  when the lag has settled since the last one. In the logic bench's shorted-reference cases the
+  loop decides again within td, so the lag crosses one half sooner: td = 220 ns gave 6.7 MHz where
+  the first cut of the model (a lag on the drive itself) gave 2.0 MHz, and the four cases missed
+  their frequencies. Fix: those cases set the frequency with the drive's resistance (305, 135, 62
+  and 56 Ohm for 2, 4, 8 and 16 MHz) and keep the fitted td; the model is not used for a loop whose
+  half period is near td, and the row model compares loops of 10 kOhm and more, where each half
+  period is over 200 td.
