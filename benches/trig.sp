@@ -24,10 +24,6 @@ C2 out2 0 30f
 V3 in3 0 PWL(0 0 10u {0.5*vdd} {10u+tw} {0.8*vdd} {20u+tw} {vdd} {30u+tw} {vdd} {40u+tw} {0.5*vdd} {40u+2*tw} {0.2*vdd} {50u+2*tw} 0)
 X3 in3 out3 vdd 0 osavia_trig
 C3 out3 0 30f
-* the same static ramp into a trigger on a supply dvhi higher: the points' supply coefficients
-Vdd4 vdd4 0 {vdd+dvhi}
-X4 in3 out4 vdd4 0 osavia_trig
-C4 out4 0 30f
 
 * osavia_trig wire loads, estimated until drawn
 Cwn1 x1.n 0 3f
@@ -45,18 +41,13 @@ Cwx3 x3.x 0 4f
 Cwy3 x3.y 0 3f
 Cwp3 x3.p 0 2f
 Cwo3 out3 0 3f
-Cwn4 x4.n 0 3f
-Cwx4 x4.x 0 4f
-Cwy4 x4.y 0 3f
-Cwp4 x4.p 0 2f
-Cwo4 out4 0 3f
 
 .csparam vsup={vdd}
 .csparam dvh={dvhi}
 .csparam t1end={10u+2*tw60}
 .csparam t3end={60u+2*tw3}
 .csparam t4end={60u+2*tw}
-.save v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(out4)
+.save v(in1) v(out1) v(in2) v(out2) v(in3) v(out3)
 .control
 let vhalf = 0.5*vsup
 set vhalfs = "$&vhalf"
@@ -67,17 +58,6 @@ meas tran vsph_dc find v(in3) when v(out3)=$vhalfs fall=1
 meas tran vspl_dc find v(in3) when v(out3)=$vhalfs rise=1
 set vsphs = "$&vsph_dc"
 set vspls = "$&vspl_dc"
-let vhalf4 = 0.5*(vsup + dvh)
-meas tran vsph_hi_dc find v(in3) when v(out4)=$&vhalf4 fall=1
-meas tran vspl_hi_dc find v(in3) when v(out4)=$&vhalf4 rise=1
-let dvsup_hi_v = dvh
-let vsph_static_hi_v = vsph_hi_dc
-let vspl_static_hi_v = vspl_hi_dc
-set p0 = "$curplot"
-setplot const
-let dvsup_hi_v = {$p0}.dvsup_hi_v
-let vsph_static_hi_v = {$p0}.vsph_static_hi_v
-let vspl_static_hi_v = {$p0}.vspl_static_hi_v
 
 * the slews, each run with steps that resolve its delay
 tran 0.1n $&t1end 0 1n
@@ -114,7 +94,23 @@ print delay_up_60mv_ns delay_dn_60mv_ns delay_up_3mv_ns delay_dn_3mv_ns
 let vsph_frac = vsph_v/vsup
 print vsph_frac
 
-* the static points on a supply dvhi higher (model fit: supply coefficients)
+* the static points again on a supply dvhi higher (model fit: the points' supply coefficients),
+* last, so that the figures above are those of the deck without it
+let vdd_hi = vsup + dvh
+let t4hi = 60u + 2*0.3*vdd_hi/30
+let vhalf_hi = 0.5*vdd_hi
+set vdd_his = "$&vdd_hi"
+set t4his = "$&t4hi"
+set vhalf_his = "$&vhalf_hi"
+set vsup_los = "$&vsup"
+alterparam vdd=$vdd_his
+reset
+tran 10n $t4his 0 0.5u
+meas tran vsph_hi_dc find v(in3) when v(out3)=$vhalf_his fall=1
+meas tran vspl_hi_dc find v(in3) when v(out3)=$vhalf_his rise=1
+let dvsup_hi_v = $vdd_his - $vsup_los
+let vsph_static_hi_v = vsph_hi_dc
+let vspl_static_hi_v = vspl_hi_dc
 print dvsup_hi_v vsph_static_hi_v vspl_static_hi_v
 .endc
 .end

@@ -89,7 +89,7 @@ def fit(folder, header, netlist, vdd):
 
     vsph, vspl   trig.sp: static switching points (0.03 mV/us ramps), trigger on an ideal supply vdd
     vnom         the supply those points were read at (the corner's vdd)
-    ksph, kspl   trig.sp: static points of a second trigger on vdd + dvsup_hi_v, less those at vdd,
+    ksph, kspl   trig.sp: static points from its last run, on vdd + dvsup_hi_v, less those at vdd,
                  over dvsup_hi_v (V/V)
     td           trigger delay at 60 mV/us (the 10 kOhm loop's slew, where delay weighs most) plus the
                  driver's delay, mean of the two edges: (up + fall + dn + rise)/2. The model's drive

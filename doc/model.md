@@ -60,7 +60,7 @@ with `pre_osdi osavia_afe.osdi` in its .control (a path from the deck's folder).
 |---|---|---|
 | vsph, vspl | static switching points (V) | trig.sp: vsph_static_v, vspl_static_v (0.03 mV/us ramps, trigger on an ideal supply vdd) |
 | vnom | supply of those points (V) | the corner's vdd |
-| ksph, kspl | supply coefficients of the points (V/V) | trig.sp: (vsph_static_hi_v - vsph_static_v)/dvsup_hi_v, and the same for vspl; a second trigger on vdd + 20 mV |
+| ksph, kspl | supply coefficients of the points (V/V) | trig.sp: (vsph_static_hi_v - vsph_static_v)/dvsup_hi_v, and the same for vspl; the static ramp run again last, on vdd + 20 mV |
 | td | trigger-to-drive delay (s) | (trig delay_up_60mv_ns + drv delay_fall_ns + trig delay_dn_60mv_ns + drv delay_rise_ns)/2: the 10 kOhm loop's slew, where delay weighs most |
 | rup | drive resistance up: header + driver + switch (Ohm) | hdr ron_ohm + drv rout_up_ohm + sw ron_stem_p_ohm |
 | rdn | drive resistance down: driver + switch (Ohm) | drv rout_dn_ohm + sw ron_stem_n_ohm |
@@ -119,8 +119,8 @@ extracted macro, leaves' schematics for the fit; run by `make model-records` on 
 
 The model runs short by up to 0.21 % at ss_cold: td is fitted at the 10 kOhm loop's slew (60 mV/us),
 while the trigger's delay grows at the slower slews of 100 and 200 kOhm (83 ns against 30 ns at
-3 mV/us, tt; trig.sp). CPU time of the bench's simulations: 193 to 194 s a corner (openvaf and
-ngspice, as the bench reports on stderr; about 3.3 CPU-minutes with signoff's extraction).
+3 mV/us, tt; trig.sp). CPU time of the bench's simulations: 190 to 192 s a corner (openvaf and
+ngspice, as the bench reports on stderr; about 3.4 CPU-minutes with signoff's extraction).
 
 Step halving, model alone at tt (the records' stem deck, build/model_records/tt/stem_10k.sp, at
 steps of 4.33, 2.17 and 1.08 ns): 14.32885, 14.32888 and 14.32892 us; at 200 kOhm (stem_200k.sp,
@@ -147,7 +147,7 @@ fit(), and then runs the model in the board fixture. Each channel runs from EN a
 (stem: SEL high throughout; reference: SEL low from 1 ns), with ratio.sp's step rule; the period is
 the mean from rising OSC edge 3 to edge 7. The ratio error is 100 ((Tstem/Tref)/(Rstem/100 kOhm) -
 1). Tables go to build/model_records/ (records.md and one CSV a record). The run of 2026-12-25 took
-22.5 minutes on two cores (38 CPU-minutes). Every figure in this section is from the model, fitted at
+23 minutes on two cores (39 CPU-minutes, of which 9.5 are the three model bench runs). Every figure in this section is from the model, fitted at
 its corner, unless it says transistors.
 
 ### (a) Ratio error against Rref = 100 kOhm (model)
@@ -268,6 +268,11 @@ saturate at 4 to 14 mA, R7), and temperature, which enters only through each cor
 7. **Fault size.** A width of 4.2 um for 0.42 um (the first candidate) moved VSPH to 1.41 V at tt and
    1.45 V at ff_hot but only to 1.30 V at ss_cold, inside the window; 42 um moves it out at every
    corner (1.45 to 1.56 V).
-8. **Transistor runs set from the fit.** The transistors' run length first followed the fitted
+8. **A second trigger in trig.sp moved the deck's other figures.** The supply coefficients were
+   first read from a fourth trigger instance on vdd + 20 mV in the same transients. Through the
+   shared time steps it moved delay_dn_60mv_ns from 29.13 to 29.09 ns and delay_dn_3mv_ns from 79.7
+   to 78.6 ns at tt, and vspl_v in its sixth digit. Fix: the static ramp runs again at the end of
+   the deck (alterparam vdd, reset), so every figure above it is the deck's own as before.
+9. **Transistor runs set from the fit.** The transistors' run length first followed the fitted
    thresholds, so under the fault the unchanged macro was simulated 1.7 times longer (290 s a
    corner). It now follows the design's 1.2 and 0.6 V with 8 % to spare.
