@@ -78,10 +78,10 @@ leaves' schematics; `signoff sim signoff/osavia.toml model --corner C --samples 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vsph_v (V) | 1.2003 | 1.1331 | 1.2315 |
-| vspl_v (V) | 0.59322 | 0.5308 | 0.66227 |
+| vspl_v (V) | 0.59322 | 0.5308 | 0.66228 |
 | ksph (V/V) | 0.606 | 0.649 | 0.596 |
 | kspl (V/V) | 0.279 | 0.248 | 0.298 |
-| td_ns | 30.46 | 82.17 | 23.06 |
+| td_ns | 30.48 | 82.12 | 23.13 |
 | rup_ohm | 62.82 | 73.00 | 55.99 |
 | rdn_ohm | 37.99 | 37.48 | 41.05 |
 | rhdr_ohm | 21.10 | 24.57 | 19.01 |
@@ -113,18 +113,19 @@ extracted macro, leaves' schematics for the fit; run by `make model-records` on 
 
 | corner | T transistors 10k / 100k / 200k (us) | T model (us) | error 10k / 100k / 200k (%) | period_err_pct |
 |---|---|---|---|---|
-| tt | 14.326 / 142.03 / 283.87 | 14.329 / 141.95 / 283.73 | +0.017 / -0.058 / -0.046 | -0.058 |
-| ss_cold | 15.205 / 149.41 / 298.32 | 15.186 / 149.10 / 297.89 | -0.123 / -0.206 / -0.146 | -0.206 |
-| ff_hot | 12.669 / 125.75 / 251.28 | 12.675 / 125.68 / 251.22 | +0.045 / -0.058 / -0.024 | -0.058 |
+| tt | 14.326 / 142.03 / 283.87 | 14.329 / 141.95 / 283.73 | +0.017 / -0.058 / -0.047 | -0.058 |
+| ss_cold | 15.205 / 149.41 / 298.32 | 15.186 / 149.10 / 297.89 | -0.123 / -0.205 / -0.145 | -0.205 |
+| ff_hot | 12.669 / 125.75 / 251.28 | 12.675 / 125.67 / 251.22 | +0.045 / -0.060 / -0.025 | -0.060 |
 
 The model runs short by up to 0.21 % at ss_cold: td is fitted at the 10 kOhm loop's slew (60 mV/us),
 while the trigger's delay grows at the slower slews of 100 and 200 kOhm (83 ns against 30 ns at
-3 mV/us, tt; trig.sp). CPU time of the bench's simulations: 190 to 192 s a corner (openvaf and
-ngspice, as the bench reports on stderr; about 3.4 CPU-minutes with signoff's extraction).
+3 mV/us, tt; trig.sp). CPU time of the bench's simulations: 183 to 190 s a corner (openvaf and
+ngspice, as the bench reports on stderr; about 3.3 CPU-minutes with signoff's extraction); under the
+planted fault 194 to 210 s.
 
 Step halving, model alone at tt (the records' stem deck, build/model_records/tt/stem_10k.sp, at
-steps of 4.33, 2.17 and 1.08 ns): 14.32885, 14.32888 and 14.32892 us; at 200 kOhm (stem_200k.sp,
-21.65 and 10.8 ns): 283.73363 and 283.73360 us.
+steps of 4.33, 2.17 and 1.08 ns): 14.328868, 14.328873 and 14.328928 us; at 200 kOhm (stem_200k.sp,
+21.65 and 10.8 ns): 283.73255 and 283.73273 us. Each moves by at most 4 ppm on halving.
 
 **Planted fault trig_vsph_model** (faults/trig_vsph_model.patch): one finger of the trigger's
 feedback device M3 (XM3a) with its width typed as 42 um for 0.42 um. The block benches see VSPH out
@@ -134,9 +135,9 @@ of its window, the extracted macro keeps the right device, and row model fails a
 
 | corner | vsph_v (V) | error 10k / 100k / 200k (%) | period_err_pct |
 |---|---|---|---|
-| tt | 1.5232 | +73.65 / +72.00 / +71.94 | +73.65 |
-| ss_cold | 1.4492 | +71.65 / +70.21 / +70.24 | +71.65 |
-| ff_hot | 1.5613 | +75.67 / +74.83 / +74.85 | +75.67 |
+| tt | 1.5232 | +73.72 / +72.04 / +71.97 | +73.72 |
+| ss_cold | 1.4535 | +73.00 / +71.64 / +71.67 | +73.00 |
+| ff_hot | 1.5616 | +75.67 / +74.87 / +74.90 | +75.67 |
 
 ## Records on the model
 
@@ -147,19 +148,19 @@ fit(), and then runs the model in the board fixture. Each channel runs from EN a
 (stem: SEL high throughout; reference: SEL low from 1 ns), with ratio.sp's step rule; the period is
 the mean from rising OSC edge 3 to edge 7. The ratio error is 100 ((Tstem/Tref)/(Rstem/100 kOhm) -
 1). Tables go to build/model_records/ (records.md and one CSV a record). The run of 2026-12-25 took
-23 minutes on two cores (39 CPU-minutes, of which 9.5 are the three model bench runs). Every figure in this section is from the model, fitted at
+22 minutes on two cores (38 CPU-minutes, of which 9.5 are the three model bench runs). Every figure in this section is from the model, fitted at
 its corner, unless it says transistors.
 
 ### (a) Ratio error against Rref = 100 kOhm (model)
 
 | stem (kOhm) | 5 | 10 | 15 | 22 | 33 | 47 | 68 | 100 | 200 | 330 | 470 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (%) | 1.962 | 0.943 | 0.599 | 0.377 | 0.217 | 0.121 | 0.050 | 0.000 | -0.053 | -0.072 | -0.078 | -0.073 |
-| ss_cold (%) | 3.867 | 1.847 | 1.168 | 0.733 | 0.421 | 0.234 | 0.098 | 0.000 | -0.103 | -0.142 | -0.158 | -0.167 |
-| ff_hot (%) | 1.764 | 0.851 | 0.541 | 0.341 | 0.196 | 0.110 | 0.046 | 0.000 | -0.047 | -0.063 | -0.067 | -0.057 |
+| tt (%) | 1.962 | 0.944 | 0.599 | 0.377 | 0.217 | 0.121 | 0.051 | 0.000 | -0.053 | -0.071 | -0.078 | -0.073 |
+| ss_cold (%) | 3.865 | 1.846 | 1.167 | 0.733 | 0.421 | 0.234 | 0.098 | 0.000 | -0.103 | -0.142 | -0.158 | -0.167 |
+| ff_hot (%) | 1.768 | 0.853 | 0.542 | 0.342 | 0.197 | 0.110 | 0.046 | 0.000 | -0.047 | -0.063 | -0.067 | -0.057 |
 
 The error grows as 1/Rstem below the reference, from the drive resistance and the delay, which the
-reference's period carries ten times less of at 10 kOhm: 3.87 % at 5 kOhm, ss_cold, is over the
+reference's period carries ten times less of at 10 kOhm: 3.86 % at 5 kOhm, ss_cold, is over the
 3 % that the rows hold at 10 and 200 kOhm. For comparison, the ratio bench on the extracted macro
 (transistors) gives 1.75 % at 10 kOhm, ss_cold, and -0.17 % at 200 kOhm, ss_cold (README's table);
 the model gives 1.85 and -0.10 %.
@@ -171,14 +172,14 @@ period against VDD (the fixture's supply source at VDD +- 10 mV, per mV):
 
 | corner | stem (kOhm) | dT/dVSPH (R C0 per V) | expected (per V) | measured/expected | dT/dVDD (% per mV) |
 |---|---|---|---|---|---|
-| tt | 10 | 2.540 | 2.501 | 1.016 | -0.0018 |
+| tt | 10 | 2.538 | 2.501 | 1.015 | -0.0017 |
 | tt | 200 | 2.527 | 2.501 | 1.011 | -0.0017 |
-| ss_cold | 10 | 2.651 | 2.616 | 1.014 | +0.0089 |
-| ss_cold | 200 | 2.644 | 2.616 | 1.011 | +0.0091 |
-| ff_hot | 10 | 2.367 | 2.331 | 1.015 | -0.0005 |
-| ff_hot | 200 | 2.355 | 2.331 | 1.010 | -0.0005 |
+| ss_cold | 10 | 2.655 | 2.616 | 1.015 | +0.0089 |
+| ss_cold | 200 | 2.644 | 2.616 | 1.011 | +0.0090 |
+| ff_hot | 10 | 2.373 | 2.331 | 1.018 | -0.0005 |
+| ff_hot | 200 | 2.355 | 2.331 | 1.011 | -0.0005 |
 
-The 1 to 1.6 % over R C0 is the 10 pF of the CT and REF pads on C0 and the delay's overshoot. The
+The 1 to 1.8 % over R C0 is the 10 pF of the CT and REF pads on C0 and the delay's overshoot. The
 period's supply coefficient is 0.0005 to 0.009 % per mV, far under the review's 0.05 to 0.11 %/mV
 (R9): the fitted upper point tracks 0.60 to 0.65 V/V of the supply and the lower 0.25 to 0.30 V/V,
 and with VDD - VSPH and VSPH - VSPL changing together the two halves' changes nearly cancel.
@@ -190,12 +191,12 @@ ratio error with no step:
 
 | corner | stem (kOhm) | error, no step (%) | stem, then reference +10 mV: shift (points) | reference, then stem +10 mV: shift (points) |
 |---|---|---|---|---|
-| tt | 10 | 0.943 | +0.0175 | -0.0178 |
-| tt | 200 | -0.053 | +0.0173 | -0.0173 |
-| ss_cold | 10 | 1.847 | -0.0920 | +0.0908 |
-| ss_cold | 200 | -0.103 | -0.0904 | +0.0905 |
-| ff_hot | 10 | 0.851 | +0.0048 | -0.0049 |
-| ff_hot | 200 | -0.047 | +0.0048 | -0.0048 |
+| tt | 10 | 0.944 | +0.0172 | -0.0172 |
+| tt | 200 | -0.053 | +0.0171 | -0.0169 |
+| ss_cold | 10 | 1.846 | -0.0913 | +0.0897 |
+| ss_cold | 200 | -0.103 | -0.0897 | +0.0898 |
+| ff_hot | 10 | 0.853 | +0.0051 | -0.0052 |
+| ff_hot | 200 | -0.047 | +0.0051 | -0.0051 |
 
 At tt this agrees with the recorded transistor run (rec_step, on the schematic of the first circuit,
 doc/design_review.rst: +0.016 points at 10 kOhm, +0.014 at 200 kOhm for +10 mV). ss_cold is the
@@ -205,11 +206,11 @@ model's worst corner, 0.09 points for 10 mV.
 
 | corner | stem (kOhm) | 10 pF: error (%) | 30 pF: error (%) | shift per pF, 10 / 30 pF (%) |
 |---|---|---|---|---|
-| tt | 10 | -0.033 | -1.923 | -0.098 / -0.096 |
+| tt | 10 | -0.032 | -1.923 | -0.098 / -0.096 |
 | tt | 200 | -0.984 | -2.636 | -0.093 / -0.086 |
-| ss_cold | 10 | 0.863 | -1.043 | -0.098 / -0.096 |
+| ss_cold | 10 | 0.862 | -1.044 | -0.098 / -0.096 |
 | ss_cold | 200 | -1.038 | -2.713 | -0.094 / -0.087 |
-| ff_hot | 10 | -0.122 | -2.005 | -0.097 / -0.095 |
+| ff_hot | 10 | -0.121 | -2.003 | -0.097 / -0.095 |
 | ff_hot | 200 | -0.965 | -2.545 | -0.092 / -0.083 |
 
 About 0.1 % per pF, as R10 estimates; the transistors' recorded run (rec_lead, 30 pF, on the
@@ -222,7 +223,7 @@ periods of the stem channel:
 
 | stem (kOhm) | 5 | 10 | 15 | 22 | 33 | 47 | 68 | 100 | 200 | 330 | 470 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| model (uW) | 184.6 | 105.4 | 79.0 | 61.9 | 49.7 | 42.5 | 37.2 | 33.4 | 29.4 | 27.8 | 27.1 | 26.1 |
+| model (uW) | 184.6 | 105.4 | 78.8 | 62.0 | 49.8 | 42.5 | 37.1 | 33.4 | 29.4 | 27.8 | 27.0 | 26.1 |
 | transistors (uW) | | 104.1 | | | | | | | 29.26 | | | |
 
 The transistor points are the power bench on the extracted macro (`signoff sim signoff/osavia.toml
@@ -232,7 +233,7 @@ power --corner tt --samples 0 -j 1 --at rstem=R`, run by `make model-records`, b
 
     Ndut vdd 0 en sel ct stem ref osc osavia_afe_fit
     .model osavia_afe_fit osavia_afe vsph=1.2003 vspl=0.59322 vnom=1.8 ksph=0.606 kspl=0.279
-    + td=30.46n rup=62.8 rdn=38.0 rhdr=21.1 iq=14.08u cdyn=1.70p rdis=734
+    + td=30.48n rup=62.8 rdn=38.0 rhdr=21.1 iq=14.08u cdyn=1.70p rdis=734
     .option method=gear
     .ic v(ct)=0
     .control
