@@ -17,7 +17,7 @@
 //
 // td is the trigger-to-drive delay, made by a first-order lag on the decision and a narrow
 // threshold on the lag's output: the drive switches in about a nanosecond, td after the
-// decision, whatever the slew (OpenVAF has no usable delay). A lag alone would delay the charge
+// decision, whatever the slew (OpenVAF compiles absdelay and transition wrongly). A lag alone would delay the charge
 // by td too, but its slow edge holds both drive conductances half on and draws tens of uA of
 // crowbar current. The bistable itself is fast (tau) so that its own fold passage adds little;
 // the model bounds the step to tfine while the state passes a fold and while the drive switches,

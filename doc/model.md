@@ -42,8 +42,8 @@ OSC sits high:
     i(VDD -> VSS) = en (iq + cdyn V(VDD,VSS) max(dd/dt, 0))
     OSC: oh = 1 - en (1 - d), through rosc to VDD and (1 - oh) through rosc to VSS
 
-**Why a lag and a threshold for td.** OpenVAF compiles no usable delay (no absdelay, transition or
-events). A lag alone also delays the charge that the drive delivers by exactly td, whatever the
+**Why a lag and a threshold for td.** OpenVAF compiles absdelay, transition and events but gets
+them wrong, so the model holds no delay element. A lag alone also delays the charge that the drive delivers by exactly td, whatever the
 slew, but its slow edge holds both conductances half on: the first cut drew 244 uW at 10 kOhm, tt,
 where the transistors draw 104 uW (design failure 3 below). With the narrow threshold the drive
 switches in about a nanosecond, td after the decision, and the bistable itself is fast (tau = 20 ps)
