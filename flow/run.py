@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -64,9 +65,8 @@ def environment(work):
     for name in ["FLOW_HOME", "PDK_ROOT"]:
         if not env.get(name) or not os.path.isdir(env[name]):
             raise FlowError(f"{name} is not set to a folder")
-    tmp = os.path.join(work, "tmp")
-    os.makedirs(tmp, exist_ok=True)
-    env["TMPDIR"] = tmp
+    # yosys-abc hangs with a long TMPDIR where TERM is unset or dumb (as in CI): a short one of its own
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="osf", dir="/tmp")
     env["OSAVIA_ROOT"] = ROOT
     return env
 
@@ -179,6 +179,7 @@ def main():
     work = work_dir()
     began = time.monotonic()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env = None
     try:
         env = environment(work)
         make(work, env, TARGETS)
@@ -187,6 +188,9 @@ def main():
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
+    finally:
+        if env is not None:
+            shutil.rmtree(env["TMPDIR"], ignore_errors=True)
 
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)

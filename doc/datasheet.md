@@ -87,12 +87,92 @@ count is within one count of 64 T / 100 ns for an OSC period T. The parameter IN
 
 Every error ends the reading with EN = 0, done = 1, busy = 0. Idle registers are clock-gated.
 
-@@SEQFLOW@@
+Sequencer implementation (bench flow: `python3 flow/run.py` through the kit's stock OpenROAD
+flow on sky130hd, 10 MHz, a 5 % derate; figures of the routed block, @@FLOWRUN@@):
+
+@@FLOWTABLE@@
 
 ## Typical curves
 
-@@CURVES@@
+![Ratio error against the stem](ratio_error.png)
+
+Ratio error from 5 kOhm to 1 MOhm at the three corners: lines from the model fitted at each
+corner (`make model-records`), points from the extracted macro (10 and 200 kOhm: rows ratio_10k and
+ratio_200k; 47 kOhm: row function, from the counts of whole periods; 5 kOhm: `make datasheet-data`).
+Below 10 kOhm the series resistance of the drive path weighs more: 5 kOhm reads 3.11 % at ss_cold
+(extracted), outside the specified range. Above 200 kOhm the model stays within -0.17 % up to
+1 MOhm; no transistor point was run there.
+
+![Supply power against the stem](supply_power.png)
+
+Supply power of the macro's VDD with the stem selected, tt: points from the extracted macro
+(`make datasheet-data`, bench power), line from the model (`make model-records`). The floor of
+about 26 uW is the trigger's 14 uA; the rest is C0 (VSPH - VSPL) VDD f and the driver.
+
+![Start-up at 200 kOhm](startup.png)
+
+Start-up at 200 kOhm, tt, extracted (`make datasheet-data`, bench startup): EN rises at 2 us, CT
+charges from 0 V through the stem, and the first falling drive edge comes 222 us after EN (limit
+400 us).
 
 ## Application notes
 
-@@APPNOTES@@
+**C0.** 1 nF, C0G (NP0) dielectric, from CT to the ground plane beside the pin. Its value cancels
+in the ratio; it sets the counts (887 a kOhm at 1 nF) and the reading time. The sequencer's range
+limits allow C0 within +-5 % together with the trigger's allowed thresholds, the supply and Rref
+within 1 % (doc/sequencer.md, rule 2). X7R or other high-k dielectrics change with voltage and
+show dielectric absorption, which does not cancel between the channels: use C0G.
+
+**Rref.** 100 kOhm, 0.1 % thin film with a low temperature coefficient, between REF and CT. The
+reading is Rstem = Rref * cnt_stem / cnt_ref, so Rref's tolerance and drift add directly to the
+3 % of the ratio. The sequencer flags a reference count outside 57,655..164,095 (err_range, err_chan
+= 0): an Rref that is open, shorted or far off its value.
+
+**Pads and their resistance (R4).** STEM, REF and CT are direct analog pads with no series resistor;
+the drive path holds 100 Ohm at ss_cold inside the macro. Series resistance outside the macro that
+is equal on STEM and REF adds about R (1/Rstem - 1/Rref) to the ratio error: 0.009 points per Ohm at
+10 kOhm. The extracted macro reads 1.75 % at 10 kOhm at ss_cold, so up to 100 Ohm of pad and route
+resistance keeps that corner inside 3 % by this estimate (2.7 %); keep each route under 20 Ohm and the
+two matched. The kit's GPIO analog path (about 150 Ohm) does not fit: with 150 Ohm on STEM and REF
+the recorded run R4 read +1.32..1.39 points at 10 kOhm and 3.13 % at ss_cold (schematic, first
+trigger; `make recorded`, doc/design_review.rst).
+
+**Leads (R10).** The unselected lead's capacitance loads CT through its resistor, so capacitance
+on STEM beyond REF's moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
+`make model-records`; the recorded transistor run R10 read -0.086..-0.095 %/pF on the schematic).
+Match the STEM and REF leads within 3 pF (0.3 % at most); a 30 pF unmatched cable costs 2.6 to
+2.9 %.
+
+**Shorted or open stem (R7, R8).** With STEM tied to CT the loop runs at 4.4 MHz (ss_cold) to
+9.4 MHz (ff_hot) and the macro draws 3.1..5.2 mA mean and 6.3..10.5 mA peak; with STEM tied to VSS
+the loop stops and draws a steady 8.6..14.1 mA (recorded run R7, schematic, first trigger). The
+drive path's metal carries 25 mA. The sequencer ends such a reading at once: a shorted stem counts
+far below 887 and raises err_range on the stem (logic bench, shorted reference at 2 to 16 MHz); a
+stopped loop meets the skip timeout (3.28 ms) and raises err_timeout on the stem. So a short lasts
+one reading at most, under 5 ms.
+
+**Supply within a reading (R9).** The thresholds follow the supply by 0.60..0.65 V/V (VSPH) and
+0.25..0.30 V/V (VSPL) against 0.67 and 0.33 for ratiometric thresholds, so a change of VDD between
+the stem's and the reference's window moves the ratio: 0.0018 % per mV at tt, 0.009 % per mV at
+ss_cold and 0.0005 % per mV at ff_hot (model, 10 mV step in both channel orders,
+`make model-records`); the recorded transistor run R9 read 0.0014..0.0019 %/mV. Hold VDD within
+50 mV over a reading for 0.5 % at most at every corner, or use the interleaved mode (INTERLEAVE = 1),
+whose 8 alternating blocks turn a slow drift into a common error. Keep the macro's VDD pin its own
+(R5): a 10 MHz clock-synchronous current of 4 mA peaks through a shared 1 nH package inductance gave
+22 mV of ripple and moved the ratio by 0.006 points at 10 kOhm (schematic, tt).
+
+**Energy of one reading.** A reading keeps EN high for about 67 periods of each channel (the
+start-up period, two skipped, 64 counted). The macro's energy is its supply power at each channel's
+resistance times that time (extracted, tt, `make datasheet-data`); the sequencer's is bounded by the
+flow's vectorless power at 10 MHz with every clock running (97.5 uW at its fast corner, 70.8 uW at
+its slow one), so its figure is an upper bound.
+
+| stem | EN high | macro, stem window | macro, reference window | macro | sequencer, at most | reading, at most |
+|---|---|---|---|---|---|---|
+| 10 kOhm | 10.5 ms | 0.10 uJ (104.1 uW) | 0.32 uJ (33.2 uW) | 0.42 uJ | 1.0 uJ | 1.4 uJ |
+| 47 kOhm | 14.0 ms | 0.19 uJ (42.1 uW) | 0.32 uJ | 0.51 uJ | 1.4 uJ | 1.9 uJ |
+| 200 kOhm | 28.5 ms | 0.56 uJ (29.3 uW) | 0.32 uJ | 0.87 uJ | 2.8 uJ | 3.7 uJ |
+
+Between readings the macro draws 0.10 nA at ff_hot (row off_current) and the sequencer leaks 3.78 uW
+at its slow corner (100 C) and 0.20 uW at its fast one (-40 C) (bench flow); most of the node's
+idle budget is the sequencer's leakage, which a power switch on its logic rail would remove.
