@@ -84,13 +84,15 @@ Findings
      - medium
      - Low-threshold input PMOS; interleave parameter in the sequencer; the datasheet bounds the
        supply change within a reading.
-     - recorded run R9 (below); model sweep (not built yet)
+     - recorded run R9 (below); ``make model-records`` (c), a 10 mV step between the windows in
+       both orders at the three corners (doc/model.md): 0.0018 %/mV at tt, 0.009 %/mV at ss_cold
    * - R10
      - The unselected lead's capacitance adds to C0 through its resistor: 0.1 % per pF of STEM
        capacitance beyond REF's.
      - medium
      - Datasheet: leads matched within 3 pF.
-     - recorded run R10 (below)
+     - recorded run R10 (below); ``make model-records`` (d), 10 and 30 pF at the three corners:
+       -0.083..-0.098 %/pF (doc/model.md)
    * - R11
      - The sequencer is in no power budget and would break the 100 nA idle row if counted.
      - low

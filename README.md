@@ -98,15 +98,21 @@ Two commands do all the set-up and the work:
     make check    # the tests: signoff run on each configuration in signoff/, then the open items
 
 `bash .ci/run` is what CI runs: it installs what the check uses and calls `make check`. Both
-commands draw the layout first (`make layout`, build/osavia_afe.gds), since every system bench
-simulates the macro's extraction. `make sim BENCH=ratio CORNER=ss_cold` runs one bench at one corner
-while designing. The runs too long for CI are make targets whose results are recorded in
-doc/design_review.rst: `make recorded` (the crossings and the review's recorded cases) and
-`make jitter-tran` (the seeded transient that checks the jitter estimate).
+commands draw the layout and compile the model first (`make build`: build/osavia_afe.gds and
+build/osavia_afe.osdi), since every system bench simulates the macro's extraction. `make sim
+BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing. The runs too long for CI
+are make targets whose results are recorded in doc/: `make recorded` (the crossings and the
+review's recorded cases, doc/design_review.rst), `make jitter-tran` (the seeded transient that
+checks the jitter estimate), `make model-records` (the long records on the model, doc/model.md),
+`make datasheet-data` (the transistor runs behind the datasheet's plots) and `make flow` (the
+sequencer through the stock flow, by hand).
 
 Tools the project needs: `signoff`, the sign-off command of this machine (its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every miss is on
-signoff/pending), ngspice, Magic, make, python3, and the SKY130 kit (sky130A) under `PDK_ROOT`.
+signoff/pending), ngspice, Magic, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the stock
+OpenROAD flow in `FLOW_HOME`, make, python3 (3.11 or newer), and the SKY130 kit (sky130A) under
+`PDK_ROOT`. Drawing the datasheet's plots (`python3 scripts/datasheet_plots.py`) also needs
+matplotlib; nothing in CI draws them.
 
 ## Where things are
 
@@ -114,13 +120,24 @@ signoff/pending), ngspice, Magic, make, python3, and the SKY130 kit (sky130A) un
 - layout/: osavia_afe.tcl draws the whole macro as one flat cell in Magic from the kit's device
   generators; it sources osavia_swdrv.tcl (the matched switch pair and the driver) and
   osavia_trig.tcl. osavia_afe_png.py generates doc/osavia_afe_layout.png.
+- model/osavia_afe.va: the Verilog-A model of osavia_afe for OpenVAF (doc/model.md);
+  scripts/model.py fits it from the block benches and compares it with the extracted macro (bench
+  model), scripts/model_records.py runs its long records.
+- rtl/osavia_seq.sv: the sequencer (doc/sequencer.md). benches/logic/ holds its reset test, its
+  digital bench and the deck of its bench around the model; scripts/logic.py runs them (bench
+  logic), with scripts/logic_cosim.py and the cases in tests/cases/logic.toml.
+- flow/: run.py, config.mk and constraint.sdc take the sequencer through the stock OpenROAD flow on
+  sky130hd (bench flow).
 - faults/: the planted faults, each a patch that signoff applies to a copy of the project.
 - scripts/recorded.py: runs the crossings and the recorded cases (`make recorded`).
+  scripts/datasheet_plots.py draws the datasheet's plots.
 - benches/: plain ngspice decks. fixture.inc is the board around the macro (VDD through 1 Ohm, EN
   and SEL through kit buffers from PWL sources, OSC into a kit flip-flop, C0, Rref, stem, 5 pF pads);
   channels.inc measures both channels' periods and duty.
 - signoff/: osavia.limits.toml (a byte-equal copy of the locked limits), osavia.toml (cells, benches,
-  the project's own rows), pending (every open row and every part not built yet, printed by CI).
+  the project's own rows, the planted faults), osavia_afe.toml (the drawn macro: DRC, LVS, one row),
+  pending (every open row, printed by CI).
+- doc/datasheet.md: the datasheet, with its plots.
 - doc/design_review.rst: the design review's findings, each with its severity, fix and the bench, row or run that covers it.
 - doc/design-notes.md: each design failure met, with its cause and fix.
-- doc/sequencer.md: the sequencer's description (not built yet).
+- doc/model.md: the model's equations, fit, comparison and records. doc/sequencer.md: the sequencer.

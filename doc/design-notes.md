@@ -273,6 +273,10 @@ signoff/osavia.toml BENCH --corner C`).
 
 ## The Verilog-A model
 
+The failures met while building the model and its bench (a crowbarring drive, step-dependent periods,
+the bench's parsing, the fault's first size) are in doc/model.md, "Design failures met while building
+the model", each with its cause and fix. One more, met by the logic bench:
+
 - **The model's delay does not hold in a shorted loop.** The model's drive switches where a
   first-order lag of the decision crosses one half (doc/model.md), which is td after a decision only
   when the lag has settled since the last one. In the logic bench's shorted-reference cases the
