@@ -10,7 +10,7 @@ periods of each channel, and the host computes
 
 The capacitor, the trigger's thresholds and most of its delay are common to both channels and
 cancel in the ratio, so the ratio holds within 3 % from 10 to 200 kOhm at every corner, with no
-trim. A reading of a 47 kOhm stem takes 13.7 ms. The loop follows "Preliminary Steps Towards a
+trim. A reading of a 47 kOhm stem takes about 14 ms. The loop follows "Preliminary Steps Towards a
 Low Power Integrated Circuit for AgriTech: a Relaxation Oscillator for Stem Impedance Monitoring"
 (ISCAS 2025), section II; the reference channel on the shared capacitor is Osavia's own.
 
@@ -42,7 +42,53 @@ generators, DRC and LVS clean (`signoff run signoff/osavia_afe.toml`).
 
 ## Electrical characteristics
 
-@@ECT@@
+Every row of the specification, the project's own rows for block budgets and review cases, and
+the drawn macro's row, from CI's run of `make check` on a fresh clone (`bash .ci/run`, 2026-12-25, commit 02254d8; the
+commits after it change documents and signoff/pending only): `signoff
+run signoff/osavia.toml` ended SIGNOFF PASS, and `signoff run signoff/osavia_afe.toml` SIGNOFF PASS.
+"Worst" is the figure nearest its limit over the corners in "where" (tt: 1.8 V, 27 C; ss_cold: ss,
+1.71 V, -20 C; ff_hot: ff, 1.89 V, 70 C). The logic and flow rows run once (the flow times the routed
+sequencer at its own slow and fast Liberty corners, below). The model row compares the model's loop
+with the extracted macro's at 10, 100 and 200 kOhm, with the model fitted from the leaves' block
+benches on their schematics at the same corner. ratio_mismatch draws its 30 samples on the extraction,
+where the specification asks for the schematic. The 200 kOhm power is a stretch target, missed, and
+the jitter row is an estimate from .noise (doc/design_review.rst). The first eleven rows and the
+model, logic and flow rows are the specification's; the rest are the project's own.
+
+| row | parameter | limit | worst | unit | where | status | from | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.12305 | % | tt | met | extraction | CI: signoff run signoff/osavia.toml, bench whole |
+| function | Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.26108 | % | ss_cold | met | extraction | CI: signoff run signoff/osavia.toml, bench whole |
+| ratio_10k | Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7517 | % | ss_cold rstem=10000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
+| ratio_200k | Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16911 | % | ss_cold rstem=200000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
+| ratio_mismatch | Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.010707 | % | tt rstem=10000.0, sigma of 30 samples | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
+| duty | Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
+| jitter | Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024575 | % | ss_cold | met | extraction | CI: signoff run signoff/osavia.toml, bench jitter |
+| startup | First oscillation edge after enable at 200 kOhm | at most 400 | 222.26 | us | tt | met | extraction | CI: signoff run signoff/osavia.toml, bench startup |
+| power_10k | Supply power with the stem at 10 kOhm | at most 180 | 104.14 | uW | tt rstem=10000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench power |
+| power_200k | Supply power with the stem at 200 kOhm (stretch) | at most 15 | 29.258 | uW | tt rstem=200000.0 | missed (stretch) | extraction | CI: signoff run signoff/osavia.toml, bench power |
+| off_current | Disabled supply current | at most 100 | 0.1035 | nA | ff_hot | met | extraction | CI: signoff run signoff/osavia.toml, bench idle |
+| model | Verilog-A model period against the transistors, same corner | at least -2, at most 2 | -0.20494 | % | ss_cold | met | model against the extracted macro (model fitted from the leaves' schematics) | CI: signoff run signoff/osavia.toml, bench model |
+| logic_bench | Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus around the model | CI: signoff run signoff/osavia.toml, bench logic |
+| logic_reset | Sequencer reset test: outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL in Icarus | CI: signoff run signoff/osavia.toml, bench logic |
+| flow_setup | Sequencer worst setup slack, slow and fast, 5% derate | at least 0 | 45.58 | ns | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
+| flow_hold | Sequencer worst hold slack, slow and fast, 5% derate | at least 0 | 0.097007 | ns | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
+| flow_route | Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 | 0 |  | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
+| hdr_ron | Header on-resistance, VDD to VDDI | at most 30 | 24.565 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
+| hdr_leak | Header leakage with the full supply across, EN low | at most 60 | 0.043535 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
+| hdr_discharge | CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.78047 | us | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
+| sw_ron_n | Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.665 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
+| sw_ron_p | Switch PMOS on-resistance passing VDD, each gate | at most 35 | 23.412 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
+| sw_leak_p | Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.017211 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
+| sw_leak_n | Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.0066911 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
+| drv_rout | Driver output resistance, up and down | at most 35 | 25.018 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench drv |
+| trig_hyst | Trigger hysteresis VSPH - VSPL (review R3) | at least 0.45 | 0.56958 | V | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
+| trig_vsph | Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
+| trig_vsph_frac | Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
+| trig_vspl | Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
+| ratio_200k_logic_low | Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060483 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
+| logic_digital | Sequencer digital readings with an ideal oscillator: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus | CI: signoff run signoff/osavia.toml, bench logic |
+| vddi_dip | VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem (review J2) | at most 120 | 66.688 | mV | ff_hot | met | extraction | CI: signoff run signoff/osavia_afe.toml, bench vddi_dip |
 
 ## osavia_seq: ports and timing
 
@@ -88,9 +134,20 @@ count is within one count of 64 T / 100 ns for an OSC period T. The parameter IN
 Every error ends the reading with EN = 0, done = 1, busy = 0. Idle registers are clock-gated.
 
 Sequencer implementation (bench flow: `python3 flow/run.py` through the kit's stock OpenROAD
-flow on sky130hd, 10 MHz, a 5 % derate; figures of the routed block, @@FLOWRUN@@):
+flow on sky130hd, 10 MHz, a 5 % derate; figures of the routed block from CI's run of bench flow on 2026-12-25, the same as
+`signoff sim signoff/osavia.toml flow --corner tt` gave by hand):
 
-@@FLOWTABLE@@
+| figure | slow corner (ss, 100 C, 1.60 V) | fast corner (ff, -40 C, 1.95 V) |
+|---|---|---|
+| worst setup slack at 10 MHz, 5 % derate | 45.58 ns | 48.56 ns |
+| worst hold slack | 0.250 ns | 0.097 ns |
+| power at 10 MHz, every clock running (an upper bound) | 70.8 uW | 97.5 uW |
+| leakage | 3.78 uW | 0.197 uW |
+
+657 cells (95 flops and latches) on 5,719 um2, routed with no router DRC or antenna violation and
+no KLayout DRC error. The power is OpenSTA's vectorless estimate with every clock running at its
+constraint (the gated ones, and OSC at 20 MHz), not the activity of a reading; no idle figure was
+made (doc/design-notes.md).
 
 ## Typical curves
 
@@ -129,7 +186,8 @@ reading is Rstem = Rref * cnt_stem / cnt_ref, so Rref's tolerance and drift add 
 = 0): an Rref that is open, shorted or far off its value.
 
 **Pads and their resistance (R4).** STEM, REF and CT are direct analog pads with no series resistor;
-the drive path holds 100 Ohm at ss_cold inside the macro. Series resistance outside the macro that
+the drive path inside the macro stays under 100 Ohm at ss_cold (73 Ohm up, 37 Ohm down in the
+model's fit from the block benches). Series resistance outside the macro that
 is equal on STEM and REF adds about R (1/Rstem - 1/Rref) to the ratio error: 0.009 points per Ohm at
 10 kOhm. The extracted macro reads 1.75 % at 10 kOhm at ss_cold, so up to 100 Ohm of pad and route
 resistance keeps that corner inside 3 % by this estimate (2.7 %); keep each route under 20 Ohm and the
@@ -162,7 +220,9 @@ whose 8 alternating blocks turn a slow drift into a common error. Keep the macro
 22 mV of ripple and moved the ratio by 0.006 points at 10 kOhm (schematic, tt).
 
 **Energy of one reading.** A reading keeps EN high for about 67 periods of each channel (the
-start-up period, two skipped, 64 counted). The macro's energy is its supply power at each channel's
+start-up period, two skipped, 64 counted), here with the extracted macro's periods at tt (14.3 us at
+10 kOhm, 142 us at 100 kOhm, about 3 % longer than the nominal 1.386 R C0 behind the digital bench's
+reading times above). The macro's energy is its supply power at each channel's
 resistance times that time (extracted, tt, `make datasheet-data`); the sequencer's is bounded by the
 flow's vectorless power at 10 MHz with every clock running (97.5 uW at its fast corner, 70.8 uW at
 its slow one), so its figure is an upper bound.
