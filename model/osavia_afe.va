@@ -1,28 +1,4 @@
-// osavia_afe: behavioural model of the Osavia analog macro (OpenVAF), ports as the circuit's
-//
-//   en, sel = s(V(EN) - V(VDD)/2), s(V(SEL) - V(VDD)/2),   s(v) = (1 + tanh(v/vlw))/2
-//   vddi    = V(VDD) - rhdr*(i_up + en*iq)                  the trigger's gated supply
-//   vh, vl  = vsph + ksph*(vddi - vnom), vspl + kspl*(vddi - vnom)
-//   u       = (V(CT) - (vh + vl)/2) / ((vh - vl)/2)         CT normalised, folds at u = +-1
-//   tau dx/dt   = tanh(g*(x - k*u)) - x                     bistable trigger state
-//                 k = xf - atanh(xf)/g, xf = sqrt(1 - 1/g)  (the fold of the tanh, so exact)
-//   q       = (1 + tanh(x/xw))/2                            decision: 1 = drive high
-//   (td/ln 2) dqd/dt = q - qd                               lag: qd crosses 1/2 td after q
-//   d       = (1 + tanh((qd - 1/2)/wd))/2                   drive, switched td after the decision
-//   pad P = STEM (sp = sel) or REF (sp = 1 - sel); the other pad draws nothing:
-//     i(VDD -> P) = en*sp*d*V(VDD,P)/rup,  i(P -> VSS) = en*sp*(1 - d)*V(P,VSS)/rdn
-//   i(CT -> VSS)  = (1 - en)*V(CT,VSS)/rdis                 CT discharged while disabled
-//   i(VDD -> VSS) = en*(iq + cdyn*V(VDD,VSS)*max(dd/dt, 0))
-//   OSC = oh through rosc to VDD, (1 - oh) through rosc to VSS,  oh = 1 - en*(1 - d)
-//
-// td is the trigger-to-drive delay, made by a first-order lag on the decision and a narrow
-// threshold on the lag's output: the drive switches in about a nanosecond, td after the
-// decision, whatever the slew (OpenVAF compiles absdelay and transition wrongly). A lag alone would delay the charge
-// by td too, but its slow edge holds both drive conductances half on and draws tens of uA of
-// crowbar current. The bistable itself is fast (tau) so that its own fold passage adds little;
-// the model bounds the step to tfine while the state passes a fold and while the drive switches,
-// which holds the period to a few ppm on halving the deck's step. Keep the deck's step (ratio.sp's
-// rule) elsewhere, method gear, and .ic v(ct)=0.
+// osavia_afe: behavioural model of the Osavia analog macro for OpenVAF (doc/model.md)
 `include "constants.vams"
 `include "disciplines.vams"
 

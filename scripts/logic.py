@@ -56,7 +56,7 @@ def figure(log, name):
 def icarus(work, name, top, sources, params=None):
     """Compile with iverilog into the work folder; returns the .vvp path."""
     vvp = os.path.join(work, f"{name}.vvp")
-    cmd = [need("iverilog"), "-g2012", "-Wall", "-s", top, "-o", vvp]
+    cmd = [need("iverilog"), "-g2012", "-Wall", "-I", os.path.join(ROOT, "benches", "logic"), "-s", top, "-o", vvp]
     for key, value in (params or {}).items():
         cmd.append(f"-P{top}.{key}={value}")
     cmd += [os.path.join(ROOT, s) for s in sources]

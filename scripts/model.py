@@ -1,12 +1,4 @@
-"""Osavia model bench: fits model/osavia_afe.va from the block benches and compares its loop with the transistors'.
-
-signoff runs it once a corner (command bench `model`), from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. In SIGNOFF_DIR it compiles the
-model, runs the block benches on the header and netlist, fits the parameters (fit(), arithmetic
-below), runs the extracted macro and the model in the board fixture at 10, 100 and 200 kOhm, and
-prints period_err_pct, the signed error of largest magnitude, with each stem's periods and the fit.
-Exits non-zero when a simulation fails or a figure is missing or not a number.
-"""
+"""Osavia model bench: fits model/osavia_afe.va from the block benches and compares its loop with the transistors' (doc/model.md)."""
 import math
 import os
 import re

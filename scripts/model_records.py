@@ -1,18 +1,4 @@
-"""Osavia long records on the Verilog-A model (make model-records), tables in build/model_records/.
-
-At each corner, `signoff sim signoff/osavia.toml model` runs the model bench (fit and agreement with
-the extracted macro) and leaves the corner's header and netlist; the fit is then made again here from
-those files by scripts/model.py's own fit(), and every record below runs the model so fitted in the
-board fixture (benches/fixture.inc), each channel from EN as ratio.sp runs it.
-  (a) ratio error of the stem against Rref = 100 kOhm, 5 kOhm to 1 MOhm, three corners
-  (b) supply sensitivity: VSPH moved by 1 mV against R C0 (1/(VDD-VSPH) + 1/VSPH), and the period
-      against VDD (+-10 mV, per mV), at 10 and 200 kOhm (R3, R9)
-  (c) a 10 mV supply step between the stem and the reference window, both orders (R9)
-  (d) 10 and 30 pF of lead on STEM beyond REF's 5 pF: ratio error and its change per pF (R10)
-  (e) supply power of the model's VDD pin against the stem at tt, with the power bench's
-      transistor points at 10 and 200 kOhm
-Fails (exit 1) when any run fails or a figure is missing. Runs two ngspice at a time (one thread each).
-"""
+"""Osavia long records on the Verilog-A model (make model-records; doc/model.md), tables in build/model_records/."""
 import concurrent.futures
 import csv
 import math

@@ -2,13 +2,7 @@
 
 // osavia_seq reset test: every output bit known after reset
 
-// wait for a condition, checked at each clock edge, at most a time
-`define WAIT_UNTIL(cond, limit_ns) \
-  begin \
-    realtime deadline; \
-    deadline = $realtime + (limit_ns); \
-    while (!(cond) && $realtime < deadline) @(posedge clk); \
-  end
+`include "tb_wait.svh"
 
 module reset_tb;
 
