@@ -43,7 +43,7 @@ shared capacitor is Osavia's own.
 The datasheet, doc/datasheet.md, has every figure with its plots (ratio error and supply power
 against the stem, start-up, layout), the sequencer's ports and timing, and the application notes.
 The table below is copied from the spec tables (build/signoff/NAME/spec/table.md) that `make check`
-wrote on 2026-12-25 in CI's run on a fresh clone (`bash .ci/run`, commit 02254d8, 19 minutes on 8
+wrote on 2026-12-25 in CI's run on a fresh clone (`bash .ci/run`, commit 583e2ff, 20 minutes on 8
 cores): `signoff run signoff/osavia.toml` and `signoff run signoff/osavia_afe.toml` both ended
 `SIGNOFF PASS`. The column "From" says what each figure was simulated on: every bench that
 instantiates osavia_afe simulates the capacitance-only extraction of its layout

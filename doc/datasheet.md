@@ -43,8 +43,8 @@ generators, DRC and LVS clean (`signoff run signoff/osavia_afe.toml`).
 ## Electrical characteristics
 
 Every row of the specification, the project's own rows for block budgets and review cases, and
-the drawn macro's row, from CI's run of `make check` on a fresh clone (`bash .ci/run`, 2026-12-25, commit 02254d8; the
-commits after it change documents and signoff/pending only): `signoff
+the drawn macro's row, from CI's run of `make check` on a fresh clone (`bash .ci/run`, 2026-12-25, commit 583e2ff; an
+earlier run on commit 02254d8 gave the same figures): `signoff
 run signoff/osavia.toml` ended SIGNOFF PASS, and `signoff run signoff/osavia_afe.toml` SIGNOFF PASS.
 "Worst" is the figure nearest its limit over the corners in "where" (tt: 1.8 V, 27 C; ss_cold: ss,
 1.71 V, -20 C; ff_hot: ff, 1.89 V, 70 C). The logic and flow rows run once (the flow times the routed
