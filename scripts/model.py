@@ -139,10 +139,22 @@ def step(rstem):
     return min(1.386 * rstem * C0 / 3200, 21.65e-9)
 
 
+def fixture_lines(path):
+    """A bench include's lines, with its own includes of benches/ expanded in place."""
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if include and (path.parent / include.group(1)).resolve().parent == path.parent.resolve():
+            lines += fixture_lines(path.parent / include.group(1))
+        else:
+            lines.append(line)
+    return lines
+
+
 def fixture(header, netlist, params=None, extra=""):
     """benches/fixture.inc on the corner's header and netlist; with params, the model replaces the macro."""
     out = [f".include {header}", f".include {netlist}"]
-    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+    for line in fixture_lines(ROOT / "benches" / "fixture.inc"):
         if re.match(r"\s*\.include\s+\S*circuits/osavia_afe", line, re.I):
             continue
         if params is not None and re.match(r"\s*Xdut\s", line, re.I):

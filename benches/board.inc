@@ -1,0 +1,32 @@
+* Osavia board: the macro as the product board uses it, without the EN and SEL sources
+* Each deck sets rstem (ohm) and drives en_src and sel_src on the logic rail, before or after
+* including this file (fixture.inc from PWL sources, whole.sp from the sequencer).
+.include ../circuits/osavia_afe.spice
+.param rref=100k c0=1n vlogic={vdd}
+* reltol 1e-5 with the ratio bench's steps (1/3200 of each channel's period, at most 21.65 ns)
+* converges each period to 0.01% on the extraction (step-halving runs in doc/design-notes.md).
+.options reltol=1e-5
+
+* supply
+Vsup  vsup 0 {vdd}
+Rsup  vsup vdda_r 1
+Vimeas vdda_r vdda 0     $ ammeter: the macro's VDD current alone, its logic drivers are on VLOG
+Vlog  vlog 0 {vlogic}
+
+* EN and SEL buffers on the logic rail
+Xen_buf  en_src  0 0 vlog vlog en  sky130_fd_sc_hd__buf_2
+Xsel_buf sel_src 0 0 vlog vlog sel sky130_fd_sc_hd__buf_2
+
+Xdut vdda 0 en sel ct stem ref osc osavia_afe
+
+* OSC load, one flip-flop D input
+Xosc_ff clk_ff osc 0 0 vlog vlog osc_q sky130_fd_sc_hd__dfxtp_1
+Vclk_ff clk_ff 0 0
+
+* off chip: C0 C0G, Rref, the stem, 5 pF of pad and lead each
+C0    ct 0 {c0}
+Rref  ref ct {rref}
+Rstem stem ct {rstem}
+Cpad_stem stem 0 5p
+Cpad_ref  ref  0 5p
+Cpad_ct   ct   0 5p
