@@ -2,7 +2,7 @@
 * Needs, from the deck: rstem, and the schedule tsel, tstop, tmax (.csparam'd as *_c below).
 * Stem window from EN to tsel (SEL=1), reference window from tsel (SEL=0). In each window the
 * first 2 rising OSC edges are settling (start-up, or the partial period cut by SEL), and the mean
-* period is taken over the next 8 periods: rising edges 3 to 11 of the window (review R6).
+* period is taken over the next 8 periods: rising edges 3 to 11 of the window.
 * Duty of the drive: share of time with DRV above VDD/2, over the same 8 periods.
 * err = 100 * ((Tstem/Tref) / (Rstem/Rref) - 1), in percent.
 .csparam tsel_c={tsel} tstop_c={tstop} tmax_c={tmax} rstem_c={rstem} rref_c={rref} vsup_c={vdd} vlog_c={vlogic}

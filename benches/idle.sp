@@ -1,8 +1,5 @@
 Osavia disabled supply current, from a transient after settling, stem 10 kOhm
-* The macro runs for 10 periods, then EN falls: the header opens, CT is discharged and VDDI drains.
-* off_current_na is the mean current of osavia_afe's VDD pin alone (review R11) over the last
-* millisecond of 3 ms after EN fell, taken from a transient (not an operating point, which can
-* leave a node unsettled).
+* Taken from a transient, since an operating point can leave a node unsettled.
 .param rstem=10k
 .param ten=2u tsel=1 toff={ten+10*1.386*rstem*1n} tstop={toff+3m}
 .include fixture.inc

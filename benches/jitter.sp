@@ -232,14 +232,14 @@ end
 print hold_up_mv hold_dn_mv gain_up_vv gain_dn_vv sigma_up_mv sigma_dn_mv
 print hold_5mv_up_mv hold_5mv_dn_mv gain_5mv_up_vv gain_5mv_dn_vv sigma_5mv_up_mv sigma_5mv_dn_mv
 
-* period jitter: a threshold error dv moves the period by R C0 dv (1/(VDD-V) + 1/V) (R3)
+* period jitter: a threshold error dv moves the period by R C0 dv (1/(VDD-V) + 1/V)
 let vph = vsph_fold_v
 let vpl = vspl_fold_v
-let wh = 1/(vsup - vph) + 1/vph
-let wl = 1/(vsup - vpl) + 1/vpl
-let tn = ln((vsup - vpl)/(vsup - vph)) + ln(vph/vpl)
-let period_jitter_pct = 0.1*sqrt((sigma_up_mv*wh)^2 + (sigma_dn_mv*wl)^2)/tn
-let period_jitter_5mv_pct = 0.1*sqrt((sigma_5mv_up_mv*wh)^2 + (sigma_5mv_dn_mv*wl)^2)/tn
+let weight_high = 1/(vsup - vph) + 1/vph
+let weight_low = 1/(vsup - vpl) + 1/vpl
+let period_norm = ln((vsup - vpl)/(vsup - vph)) + ln(vph/vpl)
+let period_jitter_pct = 0.1*sqrt((sigma_up_mv*weight_high)^2 + (sigma_dn_mv*weight_low)^2)/period_norm
+let period_jitter_5mv_pct = 0.1*sqrt((sigma_5mv_up_mv*weight_high)^2 + (sigma_5mv_dn_mv*weight_low)^2)/period_norm
 print period_jitter_5mv_pct
 print period_jitter_pct
 .endc

@@ -3,16 +3,16 @@
 * flicker part of the .noise figure is added in quadrature, as it moves the threshold quasi-statically.
 .include ../circuits/osavia_trig.spice
 .param rs=1m c0v=1p nsn=0 p0=0 t1=5u t2=10u tr=1u p3=0 gup=0 gdn=0 ts=1
-.param wh=0 wl=0 sh=0 sl=0 th=0.2u tw=2u te=20n
+.param win_high=0 win_low=0 slope_high=0 slope_low=0 hold_time=0.2u window=2u edge=20n
 
 Vdd vdd 0 {vdd}
 
 * input: a precise level, a ramp shape, the crossing windows, and a source resistance that is
 * 200 kOhm only while held; each 2 us window jumps to 1 us of slew before its fold, holds there
-* for th, then ramps through it
+* for hold_time, then ramps through it
 Vlev sdc 0 DC 0 AC 1
 Vshape sw sdc PWL(0 {p0} {t1} 0 {t2} 0 {t2+tr} {p3})
-Vwin s sw PWL(0 {wh} {th} {wh} {tw-te} {wh+sh*(tw-te-th)} {tw} {wl} {tw+th} {wl} {2*tw-te} {wl-sl*(tw-te-th)} {2*tw} {wh}) r=0
+Vwin s sw PWL(0 {win_high} {hold_time} {win_high} {window-edge} {win_high+slope_high*(window-edge-hold_time)} {window} {win_low} {window+hold_time} {win_low} {2*window-edge} {win_low-slope_low*(window-edge-hold_time)} {2*window} {win_high}) r=0
 Rs s in {rs}
 C0 in 0 {c0v}
 Xn in out vdd 0 osavia_trig
@@ -28,7 +28,7 @@ Cwo out 0 3f
 * white noise current at N: unit Gaussian samples held for ts, scaled to each threshold's density;
 * ts stays long (no sample breakpoints) until the noise transient
 Vnu nu 0 DC 0 trrandom(2 {ts} 0 1 0)
-Vgain gsel 0 PWL(0 {gup} {tw-te} {gup} {tw} {gdn} {2*tw-te} {gdn} {2*tw} {gup}) r=0
+Vgain gsel 0 PWL(0 {gup} {window-edge} {gup} {window} {gdn} {2*window-edge} {gdn} {2*window} {gup}) r=0
 Bn 0 xn.n I = v(nu)*v(gsel)
 * unit test current at N for |Z_N|
 Iz 0 xn.n DC 0 AC 0
@@ -255,18 +255,18 @@ print sigma_flicker_up_mv sigma_flicker_dn_mv
 let tpre = 1u
 let gupv = sqrt(density_up_a2hz/(2*tsc))
 let gdnv = sqrt(density_dn_a2hz/(2*tsc))
-let whv = vsph_fold_v - tpre*slew_up
-let wlv = vspl_fold_v + tpre*slew_dn
+let win_high_v = vsph_fold_v - tpre*slew_up
+let win_low_v = vspl_fold_v + tpre*slew_dn
 alterparam rs = 1m
 alterparam c0v = 1p
 alterparam nsn = $&vsup
 alterparam ts = $&tsc
 alterparam gup = $&gupv
 alterparam gdn = $&gdnv
-alterparam wh = $&whv
-alterparam wl = $&wlv
-alterparam sh = $&slew_up
-alterparam sl = $&slew_dn
+alterparam win_high = $&win_high_v
+alterparam win_low = $&win_low_v
+alterparam slope_high = $&slew_up
+alterparam slope_low = $&slew_dn
 reset
 alter vlev dc = 0
 alter vlev ac = 0
@@ -306,7 +306,7 @@ if transitions ne 2*ncross
   echo "Error: OUT made $&transitions transitions, not one a window"
 end
 
-* sigma per threshold and period jitter (R3), transient against .noise
+* sigma per threshold and period jitter, transient against .noise
 let sigma_white_up_mv = slew_up*spread_up_ns*1e-9*1e3
 let sigma_white_dn_mv = slew_dn*spread_dn_ns*1e-9*1e3
 let sigma_tran_up_mv = sqrt(sigma_white_up_mv^2 + sigma_flicker_up_mv^2)
@@ -317,11 +317,11 @@ print sigma_white_up_mv sigma_white_dn_mv white_ratio_up white_ratio_dn
 print sigma_tran_up_mv sigma_tran_dn_mv sigma_noise_up_mv sigma_noise_dn_mv
 let vph = vsph_fold_v
 let vpl = vspl_fold_v
-let kh = 1/(vsup - vph) + 1/vph
-let kl = 1/(vsup - vpl) + 1/vpl
-let tn = ln((vsup - vpl)/(vsup - vph)) + ln(vph/vpl)
-let period_jitter_tran_pct = 0.1*sqrt((sigma_tran_up_mv*kh)^2 + (sigma_tran_dn_mv*kl)^2)/tn
-let period_jitter_noise_pct = 0.1*sqrt((sigma_noise_up_mv*kh)^2 + (sigma_noise_dn_mv*kl)^2)/tn
+let weight_high = 1/(vsup - vph) + 1/vph
+let weight_low = 1/(vsup - vpl) + 1/vpl
+let period_norm = ln((vsup - vpl)/(vsup - vph)) + ln(vph/vpl)
+let period_jitter_tran_pct = 0.1*sqrt((sigma_tran_up_mv*weight_high)^2 + (sigma_tran_dn_mv*weight_low)^2)/period_norm
+let period_jitter_noise_pct = 0.1*sqrt((sigma_noise_up_mv*weight_high)^2 + (sigma_noise_dn_mv*weight_low)^2)/period_norm
 let tran_over_noise = period_jitter_tran_pct/period_jitter_noise_pct
 print period_jitter_noise_pct period_jitter_tran_pct tran_over_noise
 .endc

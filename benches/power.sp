@@ -1,7 +1,4 @@
 Osavia supply power: the macro's VDD alone, stem selected, stem from {rstem}
-* Current of osavia_afe's own VDD pin (review R11: the sequencer and the EN/SEL buffers are on the
-* logic rail and not counted), times the pin's voltage, averaged over 8 whole periods after 2
-* settling periods (rising OSC edges 3 to 11).
 .param rstem=10k
 .param tper_s={1.386*rstem*1n}
 .param ten=2u tsel=1 toff=1 tstop={ten+16*tper_s}

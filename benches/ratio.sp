@@ -1,9 +1,6 @@
 Osavia ratio: stem-to-reference period ratio error and drive duty, stem from {rstem}
-* Each channel runs from EN as the sequencer starts it, stem first, then the reference after a reset
-* (mismatch is kept across the reset). A channel gets its own step limit, so the reference window of
-* a 10 kOhm run is not stepped at the stem's fine step. In each window rising OSC edges 1 and 2 are
-* settling and the mean period is taken over the next 8 periods (edges 3 to 11); duty is DRV above
-* VDD/2 over the same periods. err = 100 * ((Tstem/Tref) / (Rstem/Rref) - 1).
+* Each channel gets its own step limit, so the reference window of a 10 kOhm run is not stepped at
+* the stem's fine step. A reset between the channels keeps the mismatch draw.
 .param rstem=10k
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param nper=14

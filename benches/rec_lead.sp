@@ -1,4 +1,4 @@
-Osavia R10: {clead} more on STEM (lead capacitance), stem {rstem}
+Osavia lead capacitance: {clead} more on STEM, stem {rstem}
 * Both windows in one run, measured by channels.inc as whole.sp does; clead = 0 is that board with
 * a zero capacitor beside the STEM pad.
 .param rstem=10k clead=30p

@@ -1,4 +1,4 @@
-Osavia R4: {rpad} in series with STEM and with REF, stem {rnom}
+Osavia pad path: {rpad} in series with STEM and with REF, stem {rnom}
 * A GPIO analog path between each drive pin and its pad. Its resistance adds to the board's stem
 * and reference resistors; the 5 pF pads stay on the macro's side of it (150 Ohm x 5 pF = 0.75 ns,
 * against half-periods of 6.9 us and more). The error is taken against the nominal Rstem/Rref, so

@@ -1,4 +1,4 @@
-Osavia R7: STEM tied to CT (tie = 1) or to VSS (tie = 2), loop frequency and supply current
+Osavia shorted stem: STEM tied to CT (tie = 1) or to VSS (tie = 2), loop frequency and supply current
 * tie = 0 is the board as the rows use it, stem {rstem}. The tie is a 1 mOhm wire; the untied
 * position holds 1 TOhm. EN rises at 2 us with SEL = 1 (stem selected); the figures are taken over
 * twin after tset of settling. osc_mhz is from the first and last rising OSC edge in that window

@@ -1,4 +1,4 @@
-Osavia R9: VDD steps by {dvsup} between the stem and the reference window, stem {rstem}
+Osavia supply step: VDD steps by {dvsup} between the stem and the reference window, stem {rstem}
 * The step is a current of -dvsup/(1 Ohm) into the fixture's 1 Ohm supply path, starting at SEL's
 * fall and complete 1 us later: the supply's Thevenin equivalent of a source step of dvsup, with
 * the same 1 Ohm behind it. step_mv is the change of the supply node's mean from the stem window to

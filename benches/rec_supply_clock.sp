@@ -1,4 +1,4 @@
-Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {rstem}
+Osavia clocked supply load: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {rstem}
 * The sequencer shares the macro's supply path: the fixture's 1 Ohm (board trace, and package and
 * bond wire of a shared VDD pin) between the ideal source and node vdda_r, which feeds the macro
 * through its ammeter, and a package inductance lpkg that carries the sequencer's current. Its
@@ -6,7 +6,7 @@ Osavia R5: a 10 MHz clock-synchronous load of {iseq} peaks on the supply, stem {
 * has no series element to insert; the macro's own current through lpkg is not modelled. VSS is
 * the package's ground paddle and is taken as ideal. At each rising
 * clock edge the sequencer draws a pulse of iseq peak, 0.3 ns up, 10 ps flat, 0.7 ns down: 2 pC at
-* 4 mA, 20 uA mean, about 80 flip-flops at 10 MHz (37 uW, review R11). iseq = 0 keeps the source
+* 4 mA, 20 uA mean, about 80 flip-flops at 10 MHz (37 uW). iseq = 0 keeps the source
 * and its breakpoints, so both runs take the same time steps around each clock edge.
 * The flat top is 10 ps because ngspice reads a zero width as the whole run, and with 1 ps it lost
 * the pulses' breakpoints after a few hundred microseconds (a bare source, 43.3 ns steps).

@@ -7,7 +7,7 @@ osavia_sw bench: on-resistance at the rails and off leakage of the unselected ga
 *   A     1   0     STEM      REF,  NMOS       C     0   0     REF       STEM, NMOS
 *   B     1   VDDI  STEM      REF,  PMOS       D     0   VDDI  REF       STEM, PMOS
 * Ron is read at ss_cold, leakage at ff_hot; every figure is printed at each corner.
-* vlogic: SEL's high level (the sequencer's logic rail); the review case is vlogic = 1.71 V at ff_hot.
+* vlogic: SEL's high level, the sequencer's logic rail (1.71 V at ff_hot is the low-rail case).
 .include ../circuits/osavia_sw.spice
 .param vlogic={vdd} ipad=100u
 .options abstol=1e-15

@@ -1,5 +1,5 @@
 * trig: osavia_trig switching points, hysteresis and delay from ideal input ramps
-* Ideal sources, so the gate-drain kick of M2 and M4 cannot move IN at the switch (R19).
+* Ideal sources, so the gate-drain kick of M2 and M4 cannot move IN at the switch.
 .include ../circuits/osavia_trig.spice
 .param tw60 = {0.3*vdd/60e3}
 .param tw3 = {0.3*vdd/3e3}
