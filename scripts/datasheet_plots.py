@@ -19,6 +19,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# the sequencer's window timeout, 2^19 clk at 10 MHz, over 64 periods of 1.386 Rstem C0 (1 nF)
+TIMEOUT_KOHM = 2**19 / 10e6 / 64 / (1.386 * 1e-9) / 1e3
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
 DS = "build/datasheet"
 REC = "build/model_records"
@@ -74,11 +76,14 @@ def plot_ratio(ci):
         ax.plot([p[0] / 1e3 for p in pts], [p[1] for p in pts], "-", color=COLOURS[c], label=c + " model")
         tr = [(5.0, figure_in_log("%s/ratio_5e3_%s.log" % (DS, c), "err_pct")),
               (10.0, ci[("ratio_10k", c + " rstem=10000.0")]),
-              (47.0, ci[("function", c)]),
+              (47.0, ci[("function", c)]),  # from the sequencer's counts
               (200.0, ci[("ratio_200k", c + " rstem=200000.0")])]
         ax.plot([p[0] for p in tr], [p[1] for p in tr], "o", color=COLOURS[c], label=c + " extracted")
     ax.axhspan(-3, 3, color="0.93", zorder=0)
     ax.axvspan(10, 200, color="0.88", zorder=0)
+    ax.axvline(TIMEOUT_KOHM, color="0.4", ls="--", lw=0.8)
+    ax.text(TIMEOUT_KOHM * 0.97, 2.4, "sequencer times out\nabove %.0f kOhm" % TIMEOUT_KOHM,
+            fontsize=6, color="0.3", ha="right")
     ax.set_xscale("log")
     ax.set_xlabel("stem resistance (kOhm), Rref = 100 kOhm")
     ax.set_ylabel("ratio error (%)")

@@ -154,6 +154,11 @@ def recorded_runs():
             for clead in ("30e-12", "0"):
                 add(f"r10_{corner}_{rstem}_{clead}", "R10", "rec_lead", corner,
                     [("rstem", rstem), ("clead", clead)], ["err_pct"])
+    for corner, values in (("tt", ("10e-12", "22e-12", "47e-12", "0")),
+                           ("ss_cold", ("22e-12", "0")), ("ff_hot", ("22e-12", "0"))):
+        for c_across in values:
+            add(f"r25_{corner}_{c_across}", "R25", "rec_cx", corner, [("c_across", c_across)],
+                ["err_pct"])
     return runs
 
 
@@ -359,6 +364,12 @@ def table(runs):
             err = run.values.get("err_pct")
             add(f"R10 30 pF on STEM, {stem}", run, "rec_lead.err_pct", err, base,
                 shift(err, base, 30, "pF") + (f"; no-fault run: {twin.command()}" if twin else ""))
+        elif run.case == "R25" and at["c_across"] != "0":
+            twin, base = paired(run, "c_across", "0")
+            err = run.values.get("err_pct")
+            pf = float(at["c_across"]) * 1e12
+            add(f"R25 {pf:g} pF across the stem, 47 kOhm", run, "rec_cx.err_pct", err, base,
+                shift(err, base, pf, "pF") + (f"; no-fault run: {twin.command()}" if twin else ""))
     return lines
 
 
@@ -390,12 +401,12 @@ def main():
                              "buf) or a case (R4, R5, R7, R9, R10); all when none is named")
     args = parser.parse_args()
     select = set(args.select)
-    known = {"crossings", "recorded", *BLOCK_FIGURES, "R4", "R5", "R7", "R9", "R10"}
+    known = {"crossings", "recorded", *BLOCK_FIGURES, "R4", "R5", "R7", "R9", "R10", "R25"}
     if select - known:
         parser.error(f"unknown: {', '.join(sorted(select - known))}")
 
     benches = [b for b in BLOCK_FIGURES if not select or "crossings" in select or b in select]
-    cases = {"R4", "R5", "R7", "R9", "R10"}
+    cases = {"R4", "R5", "R7", "R9", "R10", "R25"}
     if select and "recorded" not in select:
         cases &= select
     crossings = block_runs(benches) if benches else []
