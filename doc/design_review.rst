@@ -5,7 +5,8 @@ The plan was reviewed twice before and during the design, by readers who had no 
 finding below is a case that failed on paper or in a short run, with its severity, the fix (or the
 reason for none) and the test or run that now covers it. Findings R1 to R11 come from the review of
 the plan, P1 to P3 from the second review of the plan, and J1 to J3 and R12 to R24 from the review
-of the first circuit and of the revised jitter method.
+of the first circuit and of the revised jitter method, and R25 to R39 from the review of the built
+design and of the plan's next steps.
 
 Severity: *high* means a locked row of the specification fails without the fix, *medium* means a
 budget or a figure is misjudged, *low* means the design works but a bench or a document misleads.
@@ -221,6 +222,101 @@ Findings
      - low
      - Fixed seed in the deck, crossing count printed, agreement judged within the sampling error.
      - ``make jitter-tran``
+   * - R25
+     - A capacitance Cx between the STEM and CT leads steps CT by VDD Cx/(C0+Cx) at each drive
+       edge and moves the period by about -1.16 Cx/C0 (-0.12 %/pF); the reference has no such
+       term, so 22 pF across a 47 kOhm stem reads -2.4 %.
+     - medium
+     - Not a circuit change: the datasheet gives the sensitivity, asks for Rref at the far end of
+       a lead identical to the stem's so that both channels see the lead's capacitance, and the
+       board budget carries a residual.
+     - recorded run R25 (bench rec_cx, ``python3 scripts/recorded.py R25``); datasheet
+   * - R26
+     - The datasheet's board allowances each stood alone and summed to 3.40 % with the extracted
+       worst.
+     - medium
+     - One board budget table in the datasheet that sums to at most 3 %.
+     - doc/datasheet.md, board budget
+   * - R27
+     - The function rows took OSC-period ratios with EN and SEL from PWL sources: the sequencer's
+       counts, channel switch and skips never ran on the transistors.
+     - medium
+     - The whole bench runs the RTL in Icarus through d_cosim around the extracted macro for one
+       default reading and takes the ratio of the counts; a flag or no done fails it.
+     - bench whole; rows function_tt, function
+   * - R28
+     - No pad clamp was assumed and no pad-connected diffusion had a guard ring.
+     - medium
+     - The board adds the named pad's diode pair on STEM, REF and CT; guard rings around the switch
+       pair and the discharge NMOS.
+     - every system bench (benches/board.inc); DRC and LVS (signoff/osavia_afe.toml)
+   * - R29
+     - EN drove two bare gates; the EN inverter trips near 0.72 V, so a floating EN could wake the
+       macro.
+     - medium
+     - A keeper NMOS on EN inside osavia_hdr, gated by the EN inverter's output.
+     - bench hdr (EN floating; keeper current with EN high); rows off_current and the hdr rows
+   * - R30
+     - A stem lead shorted to a rail inside a counting window stopped OSC, and the reading ran to
+       the 2^19 clk window timeout (52 ms at 8 to 14 mA).
+     - medium
+     - An OSC-activity watchdog: the period counter's lowest bit crosses into clk through two
+       flops, and 2^15 clk without a change ends the reading with err_timeout.
+     - bench logic: STEM to VSS in the stem and the reference window, default and interleaved
+   * - R31
+     - scripts/model.py and flow/run.py had no tests, and an ngspice "unrecognized parameter"
+       warning passed the logic bench.
+     - low
+     - Short tests with known answers, unequal values in both orders and missing input; every
+       script that reads an ngspice log fails on the warning.
+     - tests/ (``make test``, run by ``make check``)
+   * - R32
+     - An illegal state ended the reading with no flag, and the stock flow's yosys re-encoded the
+       state machine one-hot, so an all-zero state stuck until rst_n.
+     - medium
+     - err_timeout and err_range together and a return to idle; (* fsm_encoding = "none" *) on
+       the state register; the flow script fails on a recoded state machine.
+     - bench logic (forced-state case, reset test); bench flow (synthesis log)
+   * - R33
+     - The SEL metal line ran inside the STEM port band, so Magic's port use failed for STEM; TRIG
+       was probed but not labelled; start held through reset was taken as an edge; a one-clk start
+       is too short for an asynchronous pulse.
+     - low
+     - SEL rerouted; TRIG and every probed net labelled; start taken on a rising edge after the
+       reset's release, at least two clk wide.
+     - build/osavia_afe.magic.log; LVS; bench logic (start held through reset)
+   * - R34
+     - The 200 kOhm stretch (15 uW) is missed at 29.3 uW: one trigger serves both ranges.
+     - medium
+     - Open: the low-power mode (a second, slow core) is the next step.
+     - signoff/pending, stretch_power_200k
+   * - R35
+     - With a low-power mode, the whole bench's reading from reset would run in the present mode
+       although the automatic rule serves 47 kOhm in the low-power one.
+     - medium
+     - Open until the low-power mode is built.
+     - (low-power mode)
+   * - R36
+     - The low-power mode's delay term is 3 t_d (1/T_stem - 1/T_ref), not 2 t_d.
+     - medium
+     - Open until the low-power mode is built.
+     - (low-power mode)
+   * - R37
+     - The whole bench at the ratio bench's 1/3200 step costs about 9 to 10 minutes a corner.
+     - low
+     - The whole deck keeps its 1/1600 step.
+     - bench whole; CI time
+   * - R38
+     - An automatic mode rule on an absolute count moves with the corner's period and C0.
+     - medium
+     - Open until the low-power mode is built (the rule compares the ratio).
+     - (low-power mode)
+   * - R39
+     - A stem lead shorted to VSS during the reference window holds CT near 0.58 V (47 kOhm) and
+       stalls the reference, so the watchdog names the reference.
+     - low
+     - Stated in the datasheet; a logic-bench case.
+     - bench logic; datasheet, faults
 
 Block runs for R1, R2 and R3
 ----------------------------

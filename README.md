@@ -5,10 +5,18 @@ sensor node. A Dokic Schmitt trigger closes a relaxation loop through the plant 
 off-chip 100 kOhm reference resistor, onto one shared off-chip 1 nF capacitor C0; a sequencer counts
 a 10 MHz clock over 64 periods of each channel, and the host computes Rstem = Rref * Nstem / Nref.
 The capacitor, the trigger's thresholds and most of its delay are common to both channels and cancel
-in the ratio, so the ratio holds within 3% at every corner without trim. The relaxation oscillator
-follows "Preliminary Steps Towards a Low Power Integrated Circuit for AgriTech: a Relaxation
-Oscillator for Stem Impedance Monitoring" (ISCAS 2025), section II; the reference channel on the
-shared capacitor is Osavia's own.
+in the ratio, so the ratio holds within 3% for stems from 10 to 200 kOhm at every corner, without
+trim. The relaxation oscillator follows "Preliminary Steps Towards a Low Power Integrated Circuit
+for AgriTech: a Relaxation Oscillator for Stem Impedance Monitoring" (ISCAS 2025), section II; the
+reference channel on the shared capacitor is Osavia's own.
+
+| key figure | value |
+|---|---|
+| stem range, ratio within 3 % at every corner | 10 to 200 kOhm, Rref = 100 kOhm |
+| counts | 887 a kOhm of the channel's resistance (64 periods of 1.386 R C0 at 10 MHz, C0 = 1 nF) |
+| one default reading (EN high) | about 10.5 ms at 10 kOhm, 14 ms at 47 kOhm, 28.5 ms at 200 kOhm |
+| supply | 1.71 to 1.89 V, the macro's own VDD pin; the sequencer on the logic rail |
+| corners | tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C), ff_hot (ff, 1.89 V, 70 C) |
 
 ## Block diagram
 
@@ -41,54 +49,28 @@ shared capacitor is Osavia's own.
 ## Results
 
 The datasheet, doc/datasheet.md, has every figure with its plots (ratio error and supply power
-against the stem, start-up, layout), the sequencer's ports and timing, and the application notes.
-The table below is copied from the spec tables (build/signoff/NAME/spec/table.md) that `make check`
-wrote on 2026-12-25 in CI's run on a fresh clone (`bash .ci/run`, commit 583e2ff, 20 minutes on 8
-cores): `signoff run signoff/osavia.toml` and `signoff run signoff/osavia_afe.toml` both ended
-`SIGNOFF PASS`. The column "From" says what each figure was simulated on: every bench that
-instantiates osavia_afe simulates the capacitance-only extraction of its layout
-(layout/osavia_afe.tcl), with the fixture's kit cells from their own extracted layouts; the block
-benches of the leaves run their schematics; the model row compares the Verilog-A model, fitted from
-those block benches, with the extracted macro; the logic rows run the RTL in Icarus (around the model
-for logic_bench); the flow rows are the routed sequencer. The 200 kOhm power row is a stretch target,
-printed and gating nothing, and missed (signoff/pending). The jitter row is an estimate from .noise.
-Rows from "Header on-resistance" down are the project's own rows for block budgets, for review cases
-and for the VDDI dip of the drawn macro.
+against the stem, start-up, layout), the sequencer's ports and timing, the board budget and the
+application notes.
 
-| Row | Limit | Worst | Unit | Where | Status | From | Run |
-|---|---|---|---|---|---|---|---|
-| Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.12305 | % | tt | met | extraction | signoff run signoff/osavia.toml, bench whole |
-| Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.26108 | % | ss_cold | met | extraction | signoff run signoff/osavia.toml, bench whole |
-| Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7517 | % | ss_cold rstem=10000.0 | met | extraction | signoff run signoff/osavia.toml, bench ratio |
-| Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16911 | % | ss_cold rstem=200000.0 | met | extraction | signoff run signoff/osavia.toml, bench ratio |
-| Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.010707 | % | tt rstem=10000.0, sigma of 30 samples | met | extraction | signoff run signoff/osavia.toml, bench ratio |
-| Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extraction | signoff run signoff/osavia.toml, bench ratio |
-| Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024575 | % | ss_cold | met | extraction | signoff run signoff/osavia.toml, bench jitter |
-| First oscillation edge after enable at 200 kOhm | at most 400 | 222.26 | us | tt | met | extraction | signoff run signoff/osavia.toml, bench startup |
-| Supply power with the stem at 10 kOhm | at most 180 | 104.14 | uW | tt rstem=10000.0 | met | extraction | signoff run signoff/osavia.toml, bench power |
-| Supply power with the stem at 200 kOhm (stretch) | at most 15 | 29.258 | uW | tt rstem=200000.0 | missed (stretch) | extraction | signoff run signoff/osavia.toml, bench power |
-| Disabled supply current | at most 100 | 0.1035 | nA | ff_hot | met | extraction | signoff run signoff/osavia.toml, bench idle |
-| Verilog-A model period against the transistors, same corner | at least -2, at most 2 | -0.20494 | % | ss_cold | met | model against the extracted macro (model fitted from the leaves' schematics) | signoff run signoff/osavia.toml, bench model |
-| Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus around the model | signoff run signoff/osavia.toml, bench logic |
-| Sequencer reset test: outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL in Icarus | signoff run signoff/osavia.toml, bench logic |
-| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 | 45.58 | ns | tt | met | flow (routed sequencer) | signoff run signoff/osavia.toml, bench flow |
-| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 | 0.097007 | ns | tt | met | flow (routed sequencer) | signoff run signoff/osavia.toml, bench flow |
-| Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 | 0 |  | tt | met | flow (routed sequencer) | signoff run signoff/osavia.toml, bench flow |
-| Header on-resistance, VDD to VDDI | at most 30 | 24.565 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench hdr |
-| Header leakage with the full supply across, EN low | at most 60 | 0.043535 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml, bench hdr |
-| CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.78047 | us | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench hdr |
-| Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.665 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench sw |
-| Switch PMOS on-resistance passing VDD, each gate | at most 35 | 23.412 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench sw |
-| Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.017211 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml, bench sw |
-| Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.0066911 | nA | ff_hot | met | schematic | signoff run signoff/osavia.toml, bench sw |
-| Driver output resistance, up and down | at most 35 | 25.018 | Ohm | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench drv |
-| Trigger hysteresis VSPH - VSPL (review R3) | at least 0.45 | 0.56958 | V | ff_hot | met | schematic | signoff run signoff/osavia.toml, bench trig |
-| Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench trig |
-| Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met | schematic | signoff run signoff/osavia.toml, bench trig |
-| Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met | schematic | signoff run signoff/osavia.toml, bench trig |
-| Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060483 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extraction | signoff run signoff/osavia.toml, bench ratio |
-| Sequencer digital readings with an ideal oscillator: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus | signoff run signoff/osavia.toml, bench logic |
-| VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem (review J2) | at most 120 | 66.688 | mV | ff_hot | met | extraction | signoff run signoff/osavia_afe.toml, bench vddi_dip |
+Corners: each analog row is judged at the three corners of the specification, tt (typical
+process, 1.8 V, 27 C), ss_cold (slow process, 1.71 V, -20 C, kit resistors and capacitors high)
+and ff_hot (fast process, 1.89 V, 70 C, resistors and capacitors low); "where" names the corner of
+the worst figure. The logic rows run the RTL in Icarus, where no analog corner applies. The flow
+rows time the routed sequencer at the stock flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners.
+
+Sources: every bench that instantiates osavia_afe simulates the capacitance-only extraction of its
+layout (layout/osavia_afe.tcl), with the fixture's kit cells from their own extracted layouts; the
+whole bench runs that extraction with the sequencer's RTL in Icarus through d_cosim, and takes the
+ratio from the sequencer's counts; the block benches of the leaves run their schematics; the model
+row compares the Verilog-A model, fitted from those block benches, with the extracted macro; the
+logic rows run the RTL in Icarus (around the model for logic_bench); the flow rows are the routed
+sequencer. The 200 kOhm power row is a stretch target, printed and gating nothing, and missed
+(signoff/pending). The jitter row is an estimate from .noise. Rows marked "(project)" are the
+project's own, for block budgets, review cases and the drawn macro.
+
+<!-- results table: begin -->
+<!-- results table: end -->
 
 The crossings, the recorded review cases and the seeded transient that checks the jitter estimate
 are in doc/design_review.rst, each with its command; the design failures met on the way are in
