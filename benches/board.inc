@@ -19,6 +19,16 @@ Xsel_buf sel_src 0 0 vlog vlog sel sky130_fd_sc_hd__buf_2
 
 Xdut vdda 0 en sel ct stem ref osc osavia_afe
 
+* pad clamps: a kit ESD diode pair on each of STEM, REF and CT, to the macro's VDD and to VSS
+* each diode 50 um2, two stripes of 25 x 1 um (104 um of edge): 0.11 to 0.14 pF a pair at 0.6 V,
+* 20 pA a diode reverse-biased at 70 C
+Xclamp_stem_n 0 stem sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104
+Xclamp_stem_p stem vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=104
+Xclamp_ref_n  0 ref  sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104
+Xclamp_ref_p  ref vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=104
+Xclamp_ct_n   0 ct   sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104
+Xclamp_ct_p   ct vdda  sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=104
+
 * OSC load, one flip-flop D input
 Xosc_ff clk_ff osc 0 0 vlog vlog osc_q sky130_fd_sc_hd__dfxtp_1
 Vclk_ff clk_ff 0 0

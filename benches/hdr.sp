@@ -1,5 +1,5 @@
-* osavia_hdr bench: header on-resistance, header leakage, CT discharge time and leakage, wake-up
-* Six copies of the block, one per figure, in one transient. Each copy's EN comes from a kit buf_2 on
+* osavia_hdr bench: header on-resistance, header leakage, CT discharge time and leakage, wake-up, EN keeper
+* Nine copies of the block, one per figure, in one transient. Copies 1 to 7 take EN from a kit buf_2 on
 * the sequencer's logic rail VLOG, fed by a PWL with 1 ns edges. VLOG defaults to 1.71 V, the low end
 * of the logic rail: the worst case for the EN inverter, whose high input then sits under VDD.
 .include ../circuits/osavia_hdr.spice
@@ -66,6 +66,38 @@ Vdd6 vdd6 0 {vdd}
 X6 en6 vdd6 vddi6 ct6 0 osavia_hdr
 C6 ct6 0 {c0}
 
+* 7: float_vddi_mv, float_en_mv. EN released after a reading: EN falls at 2 us, then its buffer's
+*    rail falls to 0 V, so the buffer's output floats; 1 uA of board leakage (1.8 MOhm from VDD) pulls
+*    EN up. VDDI loaded as in 3. Highest VDDI and EN from the rail's fall to the end.
+Vlog7 vlog7 0 PWL(0 {vlog} 3u {vlog} 4u 0)
+Xb7 indn 0 0 vlog7 vlog7 en7 sky130_fd_sc_hd__buf_2
+Vdd7 vdd7 0 {vdd}
+X7 en7 vdd7 vddi7 ct7 0 osavia_hdr
+Rleak7 vdd7 en7 1.8meg
+C7 ct7 0 {c0}
+Cl7 vddi7 0 20p
+Rl7 vddi7 0 10k
+
+* 8: the same figures with the EN pin released at 0 V and no driver at all: 2 pF of pin and trace
+*    and the same leakage.
+Vdd8 vdd8 0 {vdd}
+X8 en8 vdd8 vddi8 ct8 0 osavia_hdr
+Rleak8 vdd8 en8 1.8meg
+Cen8 en8 0 2p
+C8 ct8 0 {c0}
+Cl8 vddi8 0 20p
+Rl8 vddi8 0 10k
+.ic v(en8)=0
+
+* 9: keeper_pa, keeper_peak_ua. EN from an ideal source, a 1 us ramp at 2 us up to the logic rail's low
+*    end: the current that EN draws once high (the keeper off), and its peak while the keeper holds.
+Ven9 en9 0 PWL(0 0 2u 0 3u {vlog})
+Vdd9 vdd9 0 {vdd}
+X9 en9 vdd9 vddi9 ct9 0 osavia_hdr
+C9 ct9 0 {c0}
+Cl9 vddi9 0 20p
+Rl9 vddi9 0 10k
+
 * wiring of the drawn macro on ENB and VDDI of each copy (extracted, capacitance only)
 Cw_enb1 x1.enb 0 57f
 Cw_vddi1 vddi1 0 1.14p
@@ -79,8 +111,15 @@ Cw_enb5 x5.enb 0 57f
 Cw_vddi5 vddi5 0 1.14p
 Cw_enb6 x6.enb 0 57f
 Cw_vddi6 vddi6 0 1.14p
+Cw_enb7 x7.enb 0 57f
+Cw_vddi7 vddi7 0 1.14p
+Cw_enb8 x8.enb 0 57f
+Cw_vddi8 vddi8 0 1.14p
+Cw_enb9 x9.enb 0 57f
+Cw_vddi9 vddi9 0 1.14p
 
 .save v(en1) v(vdd1) v(vddi1) i(vdd2) v(en3) v(ct3) i(vct4) v(en5) v(vddi5) i(vdd5) i(vdd6)
++ v(en7) v(vddi7) v(en8) v(vddi8) i(ven9)
 
 .csparam vsup={vdd}
 .csparam vl={vlog}
@@ -98,6 +137,12 @@ meas tran i4_a avg i(vct4) from=10u to=12u
 meas tran twake_s trig v(en5) val=v50 rise=1 targ v(vddi5) val=v95 rise=1
 meas tran i6_a avg i(vdd6) from=10u to=12u
 meas tran i5pk_a min i(vdd5) from=1.9u to=3u
+meas tran vddi7_v max v(vddi7) from=5u to=12u
+meas tran en7_v max v(en7) from=5u to=12u
+meas tran vddi8_v max v(vddi8) from=0 to=12u
+meas tran en8_v max v(en8) from=0 to=12u
+meas tran i9_a avg i(ven9) from=10u to=12u
+meas tran i9pk_a min i(ven9) from=1.9u to=4u
 let ron_ohm = dv1_v/il
 let leak_na = -i2_a*1e9
 let tau_dis_us = tdis_s*1e6
@@ -105,6 +150,10 @@ let dis_leak_na = -i4_a*1e9
 let wake_us = twake_s*1e6
 let en_on_na = -i6_a*1e9
 let wake_peak_ma = -i5pk_a*1e3
+let float_vddi_mv = max(vddi7_v, vddi8_v)*1e3
+let float_en_mv = max(en7_v, en8_v)*1e3
+let keeper_pa = -i9_a*1e12
+let keeper_peak_ua = -i9pk_a*1e6
 print ron_ohm
 print leak_na
 print tau_dis_us
@@ -112,5 +161,9 @@ print dis_leak_na
 print wake_us
 print en_on_na
 print wake_peak_ma
+print float_vddi_mv
+print float_en_mv
+print keeper_pa
+print keeper_peak_ua
 .endc
 .end

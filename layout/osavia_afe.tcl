@@ -2,24 +2,24 @@
 # Run from build/: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../layout/osavia_afe.tcl
 
 # fingers of each of the trigger's M2..M6 (M1: twice as many strings of two)
-set k 2
+set fingers 2
 # label of the trigger's core node, so that the extraction names it as the schematic's xtrig/N
-set nlabel xtrig_n
+set core_label xtrig_n
 set here [file dirname [file normalize [info script]]]
 set top osavia_afe_h
 
 # grid and boxes (um)
-proc g {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
+proc on_grid {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
 
 # device geometry from the generator's saved cell
-proc magread {file} {
+proc read_geometry {file} {
     set geom [dict create sd {} gt {} gb {} diff {}]
     set f [open $file]
     set sect ""
@@ -41,21 +41,21 @@ proc magread {file} {
     }
     close $f
     dict set geom diff [list $dx1 $dy1 $dx2 $dy2]
-    foreach k {sd gt gb} {dict set geom $k [lsort -real -index 0 [dict get $geom $k]]}
+    foreach key {sd gt gb} {dict set geom $key [lsort -real -index 0 [dict get $geom $key]]}
     return $geom
 }
 
-proc devcell {type params} {
-    global devcells top
+proc device_cell {type params} {
+    global device_cells top
     set key "$type $params"
-    if {![info exists devcells($key)]} {
+    if {![info exists device_cells($key)]} {
         set cell [magic::gencell_makecell sky130::$type {*}$params guard 0]
         load $cell
         save $cell
-        set devcells($key) [list $cell [magread $cell.mag]]
+        set device_cells($key) [list $cell [read_geometry $cell.mag]]
         load $top
     }
-    return $devcells($key)
+    return $device_cells($key)
 }
 
 proc shift {rects dx dy} {
@@ -63,34 +63,34 @@ proc shift {rects dx dy} {
 }
 
 # place a device centred at x y; return its strips, gate pads and diffusion in parent um
-proc dev {x y type args} {
-    lassign [devcell $type $args] cell geom
+proc device {x y type args} {
+    lassign [device_cell $type $args] cell geom
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x]um [g $y]um
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     set out [dict create]
-    foreach k {sd gt gb} {dict set out $k [shift [dict get $geom $k] $x $y]}
+    foreach key {sd gt gb} {dict set out $key [shift [dict get $geom $key] $x $y]}
     dict set out diff [lindex [shift [list [dict get $geom diff]] $x $y] 0]
     return $out
 }
 
 # size of a device before placing it
-proc devsize {type args} {
-    lassign [devcell $type $args] cell geom
+proc device_size {type args} {
+    lassign [device_cell $type $args] cell geom
     return [dict get $geom diff]
 }
 
-proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
-proc cy {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
+proc centre_x {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
+proc centre_y {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
 
 # via1 on a source/drain strip between y1 and y2, strip widened for the via
-proc sdvia {r y1 y2} {
-    set x [cx $r]
+proc strip_via {r y1 y2} {
+    set x [centre_x $r]
     rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.04}] [expr {$x + 0.13}] [expr {$y2 + 0.04}]
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 # metal1 strap over a row of gate pads, grown outward by ext (sign gives the side)
-proc padstrap {pads x2 ext} {
+proc gate_strap {pads x2 ext} {
     set x1 [expr {[lindex $pads 0 0] - 0.06}]
     set y1 [expr {[lindex $pads 0 1] - 0.03}]
     set y2 [expr {[lindex $pads 0 3] + 0.03}]
@@ -101,7 +101,7 @@ proc padstrap {pads x2 ext} {
 }
 
 # tap box: diffusion, contacts, local interconnect and metal1
-proc tapbox {kind x1 y1 x2 y2} {
+proc tap_box {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
     rect $d $x1 $y1 $x2 $y2
     rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
@@ -111,39 +111,39 @@ proc tapbox {kind x1 y1 x2 y2} {
 }
 
 # tap row, 0.41 um high
-proc taprow {kind x1 y1 x2} {
-    tapbox $kind $x1 $y1 $x2 [expr {$y1 + 0.41}]
+proc tap_row {kind x1 y1 x2} {
+    tap_box $kind $x1 $y1 $x2 [expr {$y1 + 0.41}]
 }
 
 # tap column, 0.41 um wide, for the latch-up distance beside tall fingers
-proc tapcol {kind x1 y1 y2} {
-    tapbox $kind $x1 $y1 [expr {$x1 + 0.41}] $y2
+proc tap_column {kind x1 y1 y2} {
+    tap_box $kind $x1 $y1 [expr {$x1 + 0.41}] $y2
 }
 
 # inverter of two single fingers, PMOS above NMOS, gate pads facing each other;
 # sources run out to the rails at yp2 (above) and yn2 (below); returns gate and output x
-proc inv {x yp yn ptype pargs ntype nargs yp2 yn2} {
-    set p [dev $x $yp $ptype {*}$pargs nf 1 topc 0 botc 1]
-    set n [dev $x $yn $ntype {*}$nargs nf 1 topc 1 botc 0]
+proc inverter {x yp yn ptype pargs ntype nargs yp2 yn2} {
+    set p [device $x $yp $ptype {*}$pargs nf 1 topc 0 botc 1]
+    set n [device $x $yn $ntype {*}$nargs nf 1 topc 1 botc 0]
     set pg [lindex [dict get $p gb] 0]
     set ng [lindex [dict get $n gt] 0]
-    set gx [cx $pg]
+    set gx [centre_x $pg]
     rect metal1 [expr {$gx - 0.145}] [expr {[lindex $ng 1] - 0.03}] [expr {$gx + 0.145}] [expr {[lindex $pg 3] + 0.03}]
     lassign [dict get $p sd] ps0 ps1
     lassign [dict get $n sd] ns0 ns1
-    rect metal1 [expr {[cx $ps0] - 0.115}] [expr {[lindex $ps0 1] - 0.06}] [expr {[cx $ps0] + 0.115}] $yp2
-    rect metal1 [expr {[cx $ns0] - 0.115}] $yn2 [expr {[cx $ns0] + 0.115}] [expr {[lindex $ns0 3] + 0.06}]
-    set ox [expr {max([cx $ps1], [cx $ns1]) + 0.47}]
+    rect metal1 [expr {[centre_x $ps0] - 0.115}] [expr {[lindex $ps0 1] - 0.06}] [expr {[centre_x $ps0] + 0.115}] $yp2
+    rect metal1 [expr {[centre_x $ns0] - 0.115}] $yn2 [expr {[centre_x $ns0] + 0.115}] [expr {[lindex $ns0 3] + 0.06}]
+    set ox [expr {max([centre_x $ps1], [centre_x $ns1]) + 0.47}]
     set pj [expr {[lindex $ps1 1] - 0.06}]
     set nj [expr {[lindex $ns1 3] + 0.06}]
-    rect metal1 [expr {[cx $ps1] - 0.115}] $pj [expr {$ox + 0.13}] [expr {$pj + 0.26}]
-    rect metal1 [expr {[cx $ns1] - 0.115}] [expr {$nj - 0.26}] [expr {$ox + 0.13}] $nj
+    rect metal1 [expr {[centre_x $ps1] - 0.115}] $pj [expr {$ox + 0.13}] [expr {$pj + 0.26}]
+    rect metal1 [expr {[centre_x $ns1] - 0.115}] [expr {$nj - 0.26}] [expr {$ox + 0.13}] $nj
     rect metal1 [expr {$ox - 0.13}] [expr {$nj - 0.26}] [expr {$ox + 0.13}] [expr {$pj + 0.26}]
     return [dict create gx $gx ox $ox ylo $nj yhi $pj]
 }
 
 # metal1 to metal2 landing, centred
-proc v12 {x y} {
+proc via12 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -151,14 +151,14 @@ proc v12 {x y} {
 
 
 # metal3 to metal4 landing, centred
-proc v34 {x y} {
+proc via34 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # metal1 to metal3 at a point
-proc stack12 {x y} {
+proc stack_to_metal3 {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -168,7 +168,7 @@ proc stack12 {x y} {
 
 # label a port or an inner net on metal
 proc pin {name layer x1 y1 x2 y2 {idx 0} {use ""}} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
     if {$idx > 0} {
         port make $idx
@@ -177,13 +177,13 @@ proc pin {name layer x1 y1 x2 y2 {idx 0} {use ""}} {
 }
 
 # metal1 up to metal4 at a point
-proc stack14 {x y} {
-    stack12 $x $y
+proc stack_to_metal4 {x y} {
+    stack_to_metal3 $x $y
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-proc afe {k} {
+proc draw_afe {fingers} {
     # width: STEM and REF leave the pair by equal lengths to the left and right edges
     set W 98.5
     set vss {0.5 5.0}
@@ -195,46 +195,46 @@ proc afe {k} {
     # them (an 80 um strip needs a tap within 15 um beside it); gates strapped at both ends (the
     # fingers' poly is 8 squares long), strips and taps on a VSS band in metal2
     set cargs {w 80 l 10 nf 2 topc 1 botc 1}
-    set chw [lindex [devsize $nf {*}$cargs] 2]
+    set chw [lindex [device_size $nf {*}$cargs] 2]
     set cpitch [expr {2 * $chw + 1.21}]
     set y 1.2
     for {set r 0} {$r < 2} {incr r} {
         set yc [expr {$y + 40.6}]
         set gt {}; set gb {}; set strips {}
         for {set i 0} {$i < 4} {incr i} {
-            set c [dev [expr {$W / 2.0 + ($i - 1.5) * $cpitch}] $yc $nf {*}$cargs]
+            set c [device [expr {$W / 2.0 + ($i - 1.5) * $cpitch}] $yc $nf {*}$cargs]
             lappend gt {*}[dict get $c gt]
             lappend gb {*}[dict get $c gb]
             lappend strips {*}[dict get $c sd]
         }
         for {set i 0} {$i < 5} {incr i} {
             set x [expr {$W / 2.0 + ($i - 2) * $cpitch - 0.205}]
-            tapcol p $x [expr {$yc - 39.8}] [expr {$yc + 39.8}]
+            tap_column p $x [expr {$yc - 39.8}] [expr {$yc + 39.8}]
             lappend strips [list $x 0 [expr {$x + 0.41}] 0]
         }
-        foreach s $strips {sdvia $s [expr {$yc - 30.0}] [expr {$yc + 30.0}]}
+        foreach s $strips {strip_via $s [expr {$yc - 30.0}] [expr {$yc + 30.0}]}
         rect metal2 1.0 [expr {$yc - 30.1}] [expr {$W / 2.0 + 2 * $cpitch + 0.3}] [expr {$yc + 30.1}]
         rect metal3 1.0 [expr {$yc - 30.1}] 4.5 [expr {$yc + 30.1}]
         rect via2 1.2 [expr {$yc - 30.0}] 4.3 [expr {$yc + 30.0}]
         rect via3 1.2 [expr {$yc - 30.0}] 4.3 [expr {$yc + 30.0}]
-        set t [padstrap [lsort -real -index 0 $gt] [expr {$W - 2.5}] 0.2]
-        stack14 [expr {$W - 3.0}] [cy $t]
-        set t [padstrap [lsort -real -index 0 $gb] [expr {$W - 2.5}] -0.2]
-        stack14 [expr {$W - 3.0}] [cy $t]
+        set t [gate_strap [lsort -real -index 0 $gt] [expr {$W - 2.5}] 0.2]
+        stack_to_metal4 [expr {$W - 3.0}] [centre_y $t]
+        set t [gate_strap [lsort -real -index 0 $gb] [expr {$W - 2.5}] -0.2]
+        stack_to_metal4 [expr {$W - 3.0}] [centre_y $t]
         set y [expr {$yc + 40.6 + 1.0}]
     }
     set ytop $y
 
     # switch pair, select buffer, driver
-    set sd [swdrv [expr {$W / 2.0}] $ytop]
+    set sd [switch_driver [expr {$W / 2.0}] $ytop]
     set sw [dict get $sd sw]
     dict with sw {}
     set sb [dict get $sd sb]
     set dr [dict get $sd dr]
     set yDN [dict get $dr yDN]
     rect metal1 2.7 [expr {$yNb - 2.51}] [expr {$x0 - 8.8}] [expr {$yNb - 2.1}]
-    stack14 3.0 [expr {$yNb - 2.305}]
-    stack14 [expr {$W - 3.0}] [expr {$yPt + 2.305}]
+    stack_to_metal4 3.0 [expr {$yNb - 2.305}]
+    stack_to_metal4 [expr {$W - 3.0}] [expr {$yPt + 2.305}]
     rect metal1 [expr {$dR + 0.2}] [expr {$yPt + 2.1}] [expr {$W - 2.7}] [expr {$yPt + 2.51}]
 
     # STEM and REF out to the edges
@@ -250,31 +250,31 @@ proc afe {k} {
     rect via3 [expr {[lindex $vss 0] + 0.1}] [expr {$b + 0.1}] [expr {[lindex $vss 1] - 0.1}] [expr {$b + 3.9}]
     set tp [dict get $dr ptap]
     rect metal1 2.7 $tp [dict get $dr tl] [expr {$tp + 0.41}]
-    stack14 3.0 [expr {$tp + 0.205}]
+    stack_to_metal4 3.0 [expr {$tp + 0.205}]
 
     # trigger above the driver
     set x0t 2.5
     set y0t [expr {$tp + 0.41 + 1.2 + 1.38}]
-    set tr [trigger $x0t $y0t $k]
+    set tr [trigger $x0t $y0t $fingers]
     set xt [dict get $tr xend]
     set yv [dict get $tr vddi]
     set ys [dict get $tr vss]
-    taprow n $xt [expr {$yv - 0.21}] [expr {$W - 2.7}]
+    tap_row n $xt [expr {$yv - 0.21}] [expr {$W - 2.7}]
     rect nwell [expr {$xt - 0.5}] [expr {$yv - 0.6}] [expr {$W - 2.3}] [expr {$yv + 0.6}]
-    stack14 [expr {$W - 3.0}] $yv
-    taprow p $xt [expr {$ys - 0.2}] [expr {$W - 2.7}]
-    stack14 3.0 $ys
+    stack_to_metal4 [expr {$W - 3.0}] $yv
+    tap_row p $xt [expr {$ys - 0.2}] [expr {$W - 2.7}]
+    stack_to_metal4 3.0 $ys
 
     # TRIG down to the driver's input, in metal4 beside the DRV plate
     lassign [dict get $tr out] xo yo1 yo2
     lassign [dict get $dr trig] gx gy
-    stack12 $gx $gy
+    stack_to_metal3 $gx $gy
     set gx4 [expr {$gx - 1.0}]
     rect metal3 [expr {$gx4 - 0.25}] [expr {$gy - 0.25}] [expr {$gx + 0.25}] [expr {$gy + 0.25}]
-    v34 $gx4 $gy
+    via34 $gx4 $gy
     rect metal4 [expr {$gx4 - 0.25}] [expr {$gy - 0.25}] [expr {$gx4 + 0.25}] [expr {$yo1 + 0.5}]
     rect metal4 [expr {min($gx4, $xo) - 0.25}] [expr {$yo1 + 0.0}] [expr {max($gx4, $xo) + 0.25}] [expr {$yo1 + 0.5}]
-    v34 $xo [expr {$yo1 + 0.25}]
+    via34 $xo [expr {$yo1 + 0.25}]
 
     # header band: VDD well with the header (20 fingers of 25 um) and the two small PMOS; ENB
     # runs under the header
@@ -282,28 +282,28 @@ proc afe {k} {
     set yI [expr {$yn + 6.2}]
     set yenb [expr {$yn + 3.6}]
     set hargs {w 25 l 0.5 nf 20 topc 1 botc 0}
-    lassign [devsize $ph {*}$hargs] a b c d
+    lassign [device_size $ph {*}$hargs] a b c d
     set hx [expr {9.0 + 0.18 - $a}]
     set yH [expr {$yn + 4.2 - $b}]
     set hb [expr {$yH + $b}]
     set ht [expr {$yH + $d}]
     set yt [expr {$ht + 1.5}]
-    set h [dev $hx $yH $ph {*}$hargs]
+    set h [device $hx $yH $ph {*}$hargs]
     set hs [dict get $h sd]
-    set k2 0
+    set index 0
     foreach r $hs {
-        if {$k2 % 2} {sdvia $r [expr {$hb + 0.2}] [expr {$yH - 0.3}]} else {sdvia $r [expr {$yH + 0.3}] [expr {$ht - 0.2}]}
-        incr k2
+        if {$index % 2} {strip_via $r [expr {$hb + 0.2}] [expr {$yH - 0.3}]} else {strip_via $r [expr {$yH + 0.3}] [expr {$ht - 0.2}]}
+        incr index
     }
-    set hl [expr {[cx [lindex $hs 0]] - 0.18}]
-    set hr [expr {[cx [lindex $hs end]] + 0.18}]
+    set hl [expr {[centre_x [lindex $hs 0]] - 0.18}]
+    set hr [expr {[centre_x [lindex $hs end]] + 0.18}]
     set enbx [expr {$hr + 1.5}]
 
     # well tap columns on both sides of the 25 um fingers, on the VDD bus
     lassign [dict get $h diff] a b c d
     foreach x [list [expr {$a - 0.68}] [expr {$c + 0.27}]] {
-        tapcol n $x $hb $ht
-        sdvia [list $x 0 [expr {$x + 0.41}] 0] [expr {$yH + 0.3}] [expr {$ht - 0.2}]
+        tap_column n $x $hb $ht
+        strip_via [list $x 0 [expr {$x + 0.41}] 0] [expr {$yH + 0.3}] [expr {$ht - 0.2}]
     }
     rect metal2 [expr {$a - 0.78}] [expr {$yH + 0.2}] [expr {$c + 0.78}] [expr {$ht - 0.1}]
     rect metal2 $hl [expr {$hb + 0.1}] $hr [expr {$yH - 0.2}]
@@ -314,38 +314,38 @@ proc afe {k} {
     rect via2 [expr {$hl + 0.1}] [expr {$hb + 0.2}] [expr {$hr - 0.1}] [expr {$yH - 0.3}]
     rect via3 [expr {$hl + 0.1}] [expr {$yH + 0.3}] [expr {$hr - 0.1}] [expr {$ht - 0.2}]
     rect via3 [expr {[lindex $vddi 0] + 0.1}] [expr {$hb + 0.2}] [expr {[lindex $vddi 1] - 0.1}] [expr {$hb + 4.0}]
-    set t [padstrap [dict get $h gt] [expr {$enbx + 0.2}] 0.1]
-    v12 $enbx [cy $t]
-    rect metal2 [expr {$enbx - 0.18}] [expr {$yenb - 0.15}] [expr {$enbx + 0.18}] [cy $t]
+    set t [gate_strap [dict get $h gt] [expr {$enbx + 0.2}] 0.1]
+    via12 $enbx [centre_y $t]
+    rect metal2 [expr {$enbx - 0.18}] [expr {$yenb - 0.15}] [expr {$enbx + 0.18}] [centre_y $t]
     rect metal4 $hl [expr {$yH + 0.2}] $hr [expr {$yt + 0.5}]
-    foreach x [list [expr {$hl + 1.0}] [expr {$hr - 1.0}]] {stack14 $x [expr {$yt + 0.205}]}
+    foreach x [list [expr {$hl + 1.0}] [expr {$hr - 1.0}]] {stack_to_metal4 $x [expr {$yt + 0.205}]}
 
     # EN inverter and OSC buffer on VDD
-    set en [inv [expr {$enbx + 3.0}] $yI $yn $ph {w 1 l 1} $nf {w 0.42 l 6} [expr {$yt + 0.2}] $ys]
-    set bf [inv [expr {$enbx + 12.0}] $yI $yn $ph {w 2 l 0.15} $nf {w 1 l 0.15} [expr {$yt + 0.2}] $ys]
+    set en [inverter [expr {$enbx + 3.0}] $yI $yn $ph {w 1 l 1} $nf {w 0.42 l 6} [expr {$yt + 0.2}] $ys]
+    set bf [inverter [expr {$enbx + 12.0}] $yI $yn $ph {w 2 l 0.15} $nf {w 1 l 0.15} [expr {$yt + 0.2}] $ys]
     set eo [dict get $en ox]
-    v12 $eo $yenb
+    via12 $eo $yenb
     rect metal2 2.0 [expr {$yenb - 0.15}] $eo [expr {$yenb + 0.15}]
-    taprow n [expr {$enbx + 1.0}] [expr {$yI + 1.6}] [expr {[dict get $bf ox] + 1.0}]
-    taprow n [expr {$hl - 0.5}] $yt [expr {[dict get $bf ox] + 1.0}]
+    tap_row n [expr {$enbx + 1.0}] [expr {$yI + 1.6}] [expr {[dict get $bf ox] + 1.0}]
+    tap_row n [expr {$hl - 0.5}] $yt [expr {[dict get $bf ox] + 1.0}]
     rect nwell [expr {$hl - 1.0}] [expr {$yn + 2.0}] [expr {[dict get $bf ox] + 1.5}] [expr {$yt + 0.8}]
 
     # CT discharge switch, CT to the trigger input
-    set ds [dev 4.5 $yn $nf w 3 l 0.5 nf 2 topc 1 botc 0]
+    set ds [device 4.5 $yn $nf w 3 l 0.5 nf 2 topc 1 botc 0]
     lassign [dict get $ds sd] d0 d1 d2
     foreach s [list $d0 $d2] {
-        rect metal1 [expr {[cx $s] - 0.115}] $ys [expr {[cx $s] + 0.115}] [lindex $s 3]
+        rect metal1 [expr {[centre_x $s] - 0.115}] $ys [expr {[centre_x $s] + 0.115}] [lindex $s 3]
     }
-    set t [padstrap [dict get $ds gt] "" 0.2]
-    rect metal1 [expr {[cx $d1] - 0.15}] [lindex $t 1] [expr {[cx $d1] + 0.15}] [expr {$yenb + 0.18}]
-    v12 [cx $d1] $yenb
-    sdvia $d1 [expr {[cy $d1] - 0.5}] [expr {[cy $d1] + 0.5}]
+    set t [gate_strap [dict get $ds gt] "" 0.2]
+    rect metal1 [expr {[centre_x $d1] - 0.15}] [lindex $t 1] [expr {[centre_x $d1] + 0.15}] [expr {$yenb + 0.18}]
+    via12 [centre_x $d1] $yenb
+    strip_via $d1 [expr {[centre_y $d1] - 0.5}] [expr {[centre_y $d1] + 0.5}]
     lassign [dict get $tr in] xi yi
     set xct 1.6
     rect metal2 [expr {$xct - 0.2}] [expr {$yi - 0.2}] [expr {$xi + 0.4}] [expr {$yi + 0.2}]
-    rect metal2 [expr {$xct - 0.2}] [expr {$yi - 0.2}] [expr {$xct + 0.2}] [expr {[cy $d1] + 0.55}]
-    rect metal2 [expr {$xct - 0.2}] [expr {[cy $d1] - 0.55}] [expr {[cx $d1] + 0.18}] [expr {[cy $d1] + 0.55}]
-    v12 [expr {$xi + 0.2}] $yi
+    rect metal2 [expr {$xct - 0.2}] [expr {$yi - 0.2}] [expr {$xct + 0.2}] [expr {[centre_y $d1] + 0.55}]
+    rect metal2 [expr {$xct - 0.2}] [expr {[centre_y $d1] - 0.55}] [expr {[centre_x $d1] + 0.18}] [expr {[centre_y $d1] + 0.55}]
+    via12 [expr {$xi + 0.2}] $yi
 
     # MID up to the OSC buffer
     lassign [dict get $dr mid] mx my
@@ -354,7 +354,7 @@ proc afe {k} {
     set ym [expr {$yn + 3.0}]
     rect metal2 [expr {$xm - 0.16}] [expr {$my - 0.15}] [expr {$xm + 0.16}] [expr {$ym + 0.15}]
     rect metal2 [expr {$xm - 0.16}] [expr {$ym - 0.15}] [dict get $bf gx] [expr {$ym + 0.15}]
-    v12 [dict get $bf gx] $ym
+    via12 [dict get $bf gx] $ym
 
     # trunks
     set yend [expr {$yt + 0.5}]
@@ -377,7 +377,7 @@ proc afe {k} {
     lappend pins [list DRV metal4 $xL [expr {$yNb - 2.1}] [expr {$xL + 2.0}] [expr {$yNb - 0.1}]]
     lappend pins [list VDDI metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] 5.0]
     lassign [dict get $tr n] nx ny
-    lappend pins [list $::nlabel metal2 [expr {$nx - 0.16}] [expr {$ny - 0.16}] [expr {$nx + 0.16}] [expr {$ny + 0.16}]]
+    lappend pins [list $::core_label metal2 [expr {$nx - 0.16}] [expr {$ny - 0.16}] [expr {$nx + 0.16}] [expr {$ny + 0.16}]]
     return [list $W $yend $pins]
 }
 
@@ -387,13 +387,13 @@ if {[catch {
     source [file join $here osavia_trig.tcl]
     foreach f [list $top.mag osavia_afe.mag] {file delete -force $f}
     load $top
-    lassign [afe $k] width height pins
+    lassign [draw_afe $fingers] width height pins
     flatten osavia_afe
     load osavia_afe
     cellname delete $top
     foreach p $pins {pin {*}$p}
     select top cell
-    puts "osavia_afe: [g $width] um x [g $height] um"
+    puts "osavia_afe: [on_grid $width] um x [on_grid $height] um"
     save osavia_afe
     gds write osavia_afe.gds
 } err]} {

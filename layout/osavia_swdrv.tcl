@@ -1,16 +1,16 @@
-# osavia_sw and osavia_drv: switch pair, select buffer and driver, drawn by proc swdrv
+# osavia_sw and osavia_drv: switch pair, select buffer and driver, drawn by proc switch_driver
 
 # switch pair, select buffer and driver, the pair and the driver centred on xc
-proc swdrv {xc y0} {
-    set sw [switchpair $xc $y0]
+proc switch_driver {xc y0} {
+    set sw [switch_pair $xc $y0]
     dict with sw {}
-    set sb [selbuf $x0 $yN $yNb $yPt]
+    set sb [select_buffer $x0 $yN $yNb $yPt]
     set dr [driver $xc $yPt]
     return [dict create sw $sw sb $sb dr $dr]
 }
 
 # switch pair: units ABBABAAB (A = STEM gate, B = REF gate), one dummy finger at each end
-proc switchpair {xc y0} {
+proc switch_pair {xc y0} {
     set order {A B B A B A A B}
     set ptype sky130_fd_pr__pfet_01v8_hvt
     set ntype sky130_fd_pr__nfet_01v8
@@ -28,8 +28,8 @@ proc switchpair {xc y0} {
     set yNb [expr {$yN - $hn}]
     set yPt [expr {$yP + $hp}]
 
-    set phw [lindex [devsize $ptype {*}$pargs] 2]
-    set dhw [lindex [devsize $ptype {*}$dpargs] 2]
+    set phw [lindex [device_size $ptype {*}$pargs] 2]
+    set dhw [lindex [device_size $ptype {*}$dpargs] 2]
     set gap 1.55
     set pitch [expr {2 * $phw + $gap}]
     set dumoff [expr {$phw + $gap + $dhw}]
@@ -54,50 +54,50 @@ proc switchpair {xc y0} {
     for {set i 0} {$i < 8} {incr i} {
         set x [expr {$xs0 + $i * $pitch}]
         set kind [lindex $order $i]
-        set p [dev $x $yP $ptype {*}$pargs]
-        set n [dev $x $yN $ntype {*}$nargs]
+        set p [device $x $yP $ptype {*}$pargs]
+        set n [device $x $yN $ntype {*}$nargs]
 
         # gate straps and side link
         set lx1 [expr {[lindex [dict get $p diff] 2] + 0.15}]
         set lx2 [expr {$lx1 + 0.3}]
-        set t [padstrap [dict get $p gt] $lx2 0.1]
-        set b [padstrap [dict get $p gb] $lx2 -0.1]
+        set t [gate_strap [dict get $p gt] $lx2 0.1]
+        set b [gate_strap [dict get $p gb] $lx2 -0.1]
         rect metal1 $lx1 [lindex $b 1] $lx2 [lindex $t 3]
         lassign $lineP($gateP($kind)) ly1 ly2
         rect metal1 $lx1 [lindex $t 1] $lx2 [expr {$ly2 - 0.02}]
         rect via1 $lx1 [expr {$ly2 - 0.33}] [expr {$lx1 + 0.26}] [expr {$ly2 - 0.07}]
 
         # well tap beside the unit, up to the tap row
-        tapcol n [expr {$lx2 + 0.15}] [expr {$yP - $hp}] $yPt
+        tap_column n [expr {$lx2 + 0.15}] [expr {$yP - $hp}] $yPt
         rect metal1 [expr {$lx2 + 0.15}] $yPt [expr {$lx2 + 0.56}] [expr {$yPt + 2.2}]
 
         set nlx1 [expr {[lindex [dict get $n diff] 2] + 0.15}]
         set nlx2 [expr {$nlx1 + 0.3}]
-        set t [padstrap [dict get $n gt] $nlx2 0.1]
-        set b [padstrap [dict get $n gb] $nlx2 -0.1]
+        set t [gate_strap [dict get $n gt] $nlx2 0.1]
+        set b [gate_strap [dict get $n gb] $nlx2 -0.1]
         rect metal1 $nlx1 [lindex $b 1] $nlx2 [lindex $t 3]
         lassign $lineN($gateN($kind)) ly1 ly2
         rect metal1 $nlx1 [expr {$ly1 + 0.02}] $nlx2 [lindex $b 3]
         rect via1 $nlx1 [expr {$ly1 + 0.07}] [expr {$nlx1 + 0.26}] [expr {$ly1 + 0.33}]
 
         # strips: PMOS drains (odd) up, sources (even) down; NMOS mirrored
-        set k 0
+        set index 0
         foreach r [dict get $p sd] {
-            if {$k % 2} {
-                sdvia $r [expr {$yP + 0.3}] [expr {$yPt - 0.2}]
+            if {$index % 2} {
+                strip_via $r [expr {$yP + 0.3}] [expr {$yPt - 0.2}]
             } else {
-                sdvia $r [expr {$yP - $hp + 0.2}] [expr {$yP - 0.3}]
+                strip_via $r [expr {$yP - $hp + 0.2}] [expr {$yP - 0.3}]
             }
-            incr k
+            incr index
         }
-        set k 0
+        set index 0
         foreach r [dict get $n sd] {
-            if {$k % 2} {
-                sdvia $r [expr {$yNb + 0.2}] [expr {$yN - 0.3}]
+            if {$index % 2} {
+                strip_via $r [expr {$yNb + 0.2}] [expr {$yN - 0.3}]
             } else {
-                sdvia $r [expr {$yN + 0.3}] [expr {$yN + $hn - 0.2}]
+                strip_via $r [expr {$yN + 0.3}] [expr {$yN + $hn - 0.2}]
             }
-            incr k
+            incr index
         }
 
         # column: PMOS sources and NMOS sources of one gate, STEM or REF
@@ -110,8 +110,8 @@ proc switchpair {xc y0} {
 
     # dummies: every terminal on the body rail
     foreach x [list [expr {$xs0 - $dumoff}] [expr {$xs0 + 7 * $pitch + $dumoff}]] {
-        set p [dev $x $yP $ptype {*}$dpargs]
-        set n [dev $x $yN $ntype {*}$nargs]
+        set p [device $x $yP $ptype {*}$dpargs]
+        set n [device $x $yN $ntype {*}$nargs]
         lassign [dict get $p diff] a b c d
         rect metal1 [expr {$a - 0.05}] [expr {$yP - $hp - 0.5}] [expr {$c + 0.05}] [expr {$yPt + 2.4}]
         lassign [dict get $n diff] a b c d
@@ -146,8 +146,8 @@ proc switchpair {xc y0} {
     }
 
     # taps and wells
-    taprow n [expr {$x0 - 8.8}] [expr {$yPt + 2.1}] [expr {$dR + 0.2}]
-    taprow p [expr {$x0 - 8.8}] [expr {$yNb - 2.51}] [expr {$dR + 0.2}]
+    tap_row n [expr {$x0 - 8.8}] [expr {$yPt + 2.1}] [expr {$dR + 0.2}]
+    tap_row p [expr {$x0 - 8.8}] [expr {$yNb - 2.51}] [expr {$dR + 0.2}]
     rect nwell [expr {$x0 - 9.2}] [expr {$yP - $hp - 0.8}] [expr {$dR + 0.6}] [expr {$yPt + 2.9}]
 
     return [dict create x0 $x0 xL $xL xR $xR yN $yN yP $yP yNb $yNb yPt $yPt dL $dL dR $dR stem $stem ref $ref]
@@ -164,29 +164,29 @@ proc driver {xc ybase} {
     set hn2 5.0
     set yDP [expr {$ybase + 4.0 + $hp2}]
     set yDN [expr {$yDP + $hp2 + 2.5 + $hn2}]
-    set p2 [dev $xc $yDP $pf w [expr {2 * $hp2}] l 0.15 nf 6]
+    set p2 [device $xc $yDP $pf w [expr {2 * $hp2}] l 0.15 nf 6]
     set sp2 [dict get $p2 sd]
-    set p1w [lindex [devsize $pf w 5 l 0.15 nf 2] 2]
+    set p1w [lindex [device_size $pf w 5 l 0.15 nf 2] 2]
     set x1c [expr {[lindex [dict get $p2 diff] 0] - 1.0 - $p1w}]
-    set p1 [dev $x1c $yDP $pf w 5 l 0.15 nf 2]
-    set n2 [dev $xc $yDN $nf w [expr {2 * $hn2}] l 0.15 nf 4]
+    set p1 [device $x1c $yDP $pf w 5 l 0.15 nf 2]
+    set n2 [device $xc $yDN $nf w [expr {2 * $hn2}] l 0.15 nf 4]
     set sn2 [dict get $n2 sd]
-    set gx [cx [lindex [dict get $p1 gt] 0]]
-    set n1 [dev $gx $yDN $nf w 4 l 0.15 nf 1 topc 0 botc 1]
+    set gx [centre_x [lindex [dict get $p1 gt] 0]]
+    set n1 [device $gx $yDN $nf w 4 l 0.15 nf 1 topc 0 botc 1]
 
     # strips: XP2 sources up, drains down; XN2 the same
-    sdalt $sp2 $yDP $hp2
-    sdalt $sn2 $yDN $hn2
+    strip_vias_alternating $sp2 $yDP $hp2
+    strip_vias_alternating $sn2 $yDN $hn2
     lassign [dict get $p1 sd] s0 d1 s2
-    sdvia $s0 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
-    sdvia $s2 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
-    sdvia $d1 [expr {$yDP - 2.3}] [expr {$yDP - 0.3}]
+    strip_via $s0 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
+    strip_via $s2 [expr {$yDP + 0.3}] [expr {$yDP + 2.3}]
+    strip_via $d1 [expr {$yDP - 2.3}] [expr {$yDP - 0.3}]
 
     # buses and bands
-    set pl [expr {[cx $s0] - 0.18}]
-    set pr [expr {[cx [lindex $sp2 end]] + 0.18}]
-    set dl [expr {[cx [lindex $sp2 1]] - 0.18}]
-    set dr [expr {[cx [lindex $sp2 end-1]] + 0.18}]
+    set pl [expr {[centre_x $s0] - 0.18}]
+    set pr [expr {[centre_x [lindex $sp2 end]] + 0.18}]
+    set dl [expr {[centre_x [lindex $sp2 1]] - 0.18}]
+    set dr [expr {[centre_x [lindex $sp2 end-1]] + 0.18}]
     set yPt [expr {$yDP + $hp2}]
     set yPb [expr {$yDP - $hp2}]
     rect metal2 $pl [expr {$yDP + 0.2}] $pr [expr {$yPt - 0.1}]
@@ -194,10 +194,10 @@ proc driver {xc ybase} {
     rect metal3 $dl [expr {$ybase + 1.9}] $dr [expr {$yDP - 0.2}]
     rect via2 [expr {$dl + 0.1}] [expr {$yPb + 0.2}] [expr {$dr - 0.1}] [expr {$yDP - 0.3}]
     rect via3 [expr {$dl + 0.1}] [expr {$yPb + 0.2}] [expr {$dr - 0.1}] [expr {$yDP - 0.3}]
-    set nl [expr {[cx [lindex $sn2 0]] - 0.18}]
-    set nr [expr {[cx [lindex $sn2 end]] + 0.18}]
-    set ndl [expr {[cx [lindex $sn2 1]] - 0.18}]
-    set ndr [expr {[cx [lindex $sn2 end-1]] + 0.18}]
+    set nl [expr {[centre_x [lindex $sn2 0]] - 0.18}]
+    set nr [expr {[centre_x [lindex $sn2 end]] + 0.18}]
+    set ndl [expr {[centre_x [lindex $sn2 1]] - 0.18}]
+    set ndr [expr {[centre_x [lindex $sn2 end-1]] + 0.18}]
     set yNt [expr {$yDN + $hn2}]
     set yNb [expr {$yDN - $hn2}]
 
@@ -218,15 +218,15 @@ proc driver {xc ybase} {
     # gates of inverter 2 (MID): straps, links on the right, MID line between the rows
     set ymid [expr {$yPt + 1.25}]
     set lx [expr {[lindex [dict get $p2 diff] 2] + 0.15}]
-    set t [padstrap [dict get $p2 gt] [expr {$lx + 0.3}] 0.1]
-    set b [padstrap [dict get $p2 gb] [expr {$lx + 0.3}] -0.1]
+    set t [gate_strap [dict get $p2 gt] [expr {$lx + 0.3}] 0.1]
+    set b [gate_strap [dict get $p2 gb] [expr {$lx + 0.3}] -0.1]
     rect metal1 $lx [lindex $b 1] [expr {$lx + 0.3}] [expr {$ymid + 0.18}]
-    v12 [expr {$lx + 0.15}] $ymid
+    via12 [expr {$lx + 0.15}] $ymid
     set nlx [expr {[lindex [dict get $n2 diff] 2] + 0.15}]
-    set t [padstrap [dict get $n2 gt] [expr {$nlx + 0.3}] 0.1]
-    set b [padstrap [dict get $n2 gb] [expr {$nlx + 0.3}] -0.1]
+    set t [gate_strap [dict get $n2 gt] [expr {$nlx + 0.3}] 0.1]
+    set b [gate_strap [dict get $n2 gb] [expr {$nlx + 0.3}] -0.1]
     rect metal1 $nlx [expr {$ymid - 0.18}] [expr {$nlx + 0.3}] [lindex $t 3]
-    v12 [expr {$nlx + 0.15}] $ymid
+    via12 [expr {$nlx + 0.15}] $ymid
 
     # MID from inverter 1: XP1 drain under the VDDI bus and up its left side, XN1 drain down
     set mx [expr {$x1c - 1.2}]
@@ -236,12 +236,12 @@ proc driver {xc ybase} {
     rect metal2 [expr {$mx - 0.16}] [expr {$ymid - 0.18}] $mr [expr {$ymid + 0.18}]
     lassign [dict get $n1 sd] ns0 ns1
     set ptap [expr {$yNt + 1.0}]
-    rect metal1 [expr {[cx $ns0] - 0.115}] [lindex $ns0 1] [expr {[cx $ns0] + 0.115}] [expr {$ptap + 0.2}]
-    set ox [expr {[cx $ns1] + 0.47}]
+    rect metal1 [expr {[centre_x $ns0] - 0.115}] [lindex $ns0 1] [expr {[centre_x $ns0] + 0.115}] [expr {$ptap + 0.2}]
+    set ox [expr {[centre_x $ns1] + 0.47}]
     set nj [expr {[lindex $ns1 1] - 0.06}]
-    rect metal1 [expr {[cx $ns1] - 0.115}] $nj [expr {$ox + 0.13}] [expr {$nj + 0.26}]
+    rect metal1 [expr {[centre_x $ns1] - 0.115}] $nj [expr {$ox + 0.13}] [expr {$nj + 0.26}]
     rect metal1 [expr {$ox - 0.13}] [expr {$ymid - 0.18}] [expr {$ox + 0.13}] [expr {$nj + 0.26}]
-    v12 $ox $ymid
+    via12 $ox $ymid
 
     # gate of inverter 1 (TRIG): XN1 pad down to XP1's top pad, XP1's two pads joined in li
     set gt0 [lindex [dict get $p1 gt] 0]
@@ -252,15 +252,15 @@ proc driver {xc ybase} {
     rect locali $lxl [lindex $gt0 1] [lindex $gt0 2] [lindex $gt0 3]
     rect locali $lxl [lindex $gb0 1] [lindex $gb0 2] [lindex $gb0 3]
     rect locali $lxl [lindex $gb0 1] [expr {$lxl + 0.25}] [lindex $gt0 3]
-    rect metal1 [expr {[cx $gb0] - 0.145}] [expr {[lindex $gb0 1] - 0.13}] [expr {[cx $gb0] + 0.145}] [expr {[lindex $gb0 3] + 0.03}]
+    rect metal1 [expr {[centre_x $gb0] - 0.145}] [expr {[lindex $gb0 1] - 0.13}] [expr {[centre_x $gb0] + 0.145}] [expr {[lindex $gb0 3] + 0.03}]
 
     # well over the driver PMOS with a tap column right of XP2 (down to the switch's tap row), tap
     # row above the NMOS
-    tapcol n [expr {$lx + 0.45}] $yPb $yPt
+    tap_column n [expr {$lx + 0.45}] $yPb $yPt
     rect metal1 [expr {$lx + 0.45}] [expr {$ybase + 2.1}] [expr {$lx + 0.86}] $yPb
     rect nwell [expr {$pl - 2.2}] [expr {$ybase + 1.5}] [expr {$lx + 1.4}] [expr {$yPt + 0.9}]
     set tl [expr {$x1c - 2.0}]
-    taprow p $tl $ptap [expr {$nr + 0.3}]
+    tap_row p $tl $ptap [expr {$nr + 0.3}]
 
     return [dict create trig [list $gx [expr {$yDN - 2.5}]] mid [list $mr $ymid] \
         vddi [list $pl [expr {$yDP + 0.2}] $pr [expr {$yDP + 2.4}]] \
@@ -269,7 +269,7 @@ proc driver {xc ybase} {
 
 # select buffer: two inverters at the switch's left end, SEL -> SELB -> SELI; SEL runs in from
 # the macro's left edge
-proc selbuf {x0 yN yNb yPt} {
+proc select_buffer {x0 yN yNb yPt} {
     set pf sky130_fd_pr__pfet_01v8
     set ph sky130_fd_pr__pfet_01v8_hvt
     set nf sky130_fd_pr__nfet_01v8
@@ -278,19 +278,19 @@ proc selbuf {x0 yN yNb yPt} {
     set yPi [expr {$yN + 10.0}]
     set yp2 [expr {$yPt + 2.2}]
     set yn2 [expr {$yNb - 2.2}]
-    set a [inv [expr {$x0 - 7.0}] $yPi $yN $ph {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
-    set b [inv [expr {$x0 - 4.0}] $yPi $yN $pf {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
-    taprow n [expr {$x0 - 8.2}] [expr {$yPi + 1.6}] [expr {$x0 - 2.6}]
+    set a [inverter [expr {$x0 - 7.0}] $yPi $yN $ph {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
+    set b [inverter [expr {$x0 - 4.0}] $yPi $yN $pf {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
+    tap_row n [expr {$x0 - 8.2}] [expr {$yPi + 1.6}] [expr {$x0 - 2.6}]
     set ysel [expr {$yN + 6.5}]
     rect metal1 0.2 [expr {$ysel - 0.15}] [expr {[dict get $a gx] + 0.1}] [expr {$ysel + 0.15}]
     set y1 [expr {$yN + 5.5}]
     rect metal1 [expr {[dict get $a ox] - 0.13}] [expr {$y1 - 0.15}] [expr {[dict get $b gx] + 0.1}] [expr {$y1 + 0.15}]
     set y2 [expr {$yN + 4.5}]
-    v12 [dict get $a ox] $y2
+    via12 [dict get $a ox] $y2
     rect metal2 [dict get $a ox] [expr {$y2 - 0.18}] [expr {$xa + 0.2}] [expr {$y2 + 0.18}]
     set y3 [expr {$yN + 3.5}]
     rect metal1 [dict get $b ox] [expr {$y3 - 0.15}] $xb [expr {$y3 + 0.15}]
-    v12 $xb $y3
+    via12 $xb $y3
     rect metal2 [expr {$xa - 0.2}] [expr {$yNb - 1.85}] [expr {$xa + 0.2}] [expr {$yPt + 1.85}]
     rect metal2 [expr {$xb - 0.2}] [expr {$yNb - 1.15}] [expr {$xb + 0.2}] [expr {$yPt + 1.15}]
     foreach {y1 y2} [list [expr {$yPt + 1.45}] [expr {$yPt + 1.85}] [expr {$yNb - 1.85}] [expr {$yNb - 1.45}]] {
@@ -303,14 +303,14 @@ proc selbuf {x0 yN yNb yPt} {
 }
 
 # vias on alternating strips: sources (even) in the upper half, drains (odd) in the lower half
-proc sdalt {strips yc h} {
-    set k 0
+proc strip_vias_alternating {strips yc h} {
+    set index 0
     foreach r $strips {
-        if {$k % 2} {
-            sdvia $r [expr {$yc - $h + 0.2}] [expr {$yc - 0.3}]
+        if {$index % 2} {
+            strip_via $r [expr {$yc - $h + 0.2}] [expr {$yc - 0.3}]
         } else {
-            sdvia $r [expr {$yc + 0.3}] [expr {$yc + $h - 0.2}]
+            strip_via $r [expr {$yc + 0.3}] [expr {$yc + $h - 0.2}]
         }
-        incr k
+        incr index
     }
 }

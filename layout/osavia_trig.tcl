@@ -1,6 +1,6 @@
-# osavia_trig: Dokic trigger, M2..M6 as k single fingers, M1 as 2k strings of two, drawn by proc trigger
+# osavia_trig: Dokic trigger, M2..M6 as single fingers, M1 as twice as many strings of two, drawn by proc trigger
 
-proc trigger {x0 y0 k} {
+proc trigger {x0 y0 fingers} {
     # PMOS row below (pads up, strips down), NMOS row above (pads down, strips up)
     set yP [expr {$y0 + 4.6}]
     set yN [expr {$yP + 3.6}]
@@ -12,9 +12,9 @@ proc trigger {x0 y0 k} {
     # columns: NMOS type, size, count, fingers, strip nets; PMOS the same; gate net.
     # M1 is drawn as two-finger devices whose middle strip is the inner node of a series string.
     set cols [list \
-        [list $nlvt {w 0.42 l 1.2} [expr {2 * $k}] 2 {VSS - X}  $plvt {w 0.42 l 0.71} $k 1 {VDDI Y}  IN] \
-        [list $nlvt {w 0.42 l 0.35} $k 1 {X N}       $plvt {w 0.42 l 0.35} $k 1 {Y N}     IN] \
-        [list $nlvt {w 0.42 l 0.72} $k 1 {X VDDI}    $plvt {w 0.42 l 0.35} $k 1 {Y VSS}   N] \
+        [list $nlvt {w 0.42 l 1.2} [expr {2 * $fingers}] 2 {VSS - X}  $plvt {w 0.42 l 0.71} $fingers 1 {VDDI Y}  IN] \
+        [list $nlvt {w 0.42 l 0.35} $fingers 1 {X N}       $plvt {w 0.42 l 0.35} $fingers 1 {Y N}     IN] \
+        [list $nlvt {w 0.42 l 0.72} $fingers 1 {X VDDI}    $plvt {w 0.42 l 0.35} $fingers 1 {Y VSS}   N] \
         [list $nsvt {w 0.42 l 0.15} 1 1 {VSS P}      $psvt {w 0.84 l 0.15} 1 1 {VDDI P}   N] \
         [list $nsvt {w 1 l 0.15} 1 1 {VSS OUT}       $psvt {w 2.5 l 0.15} 1 1 {VDDI OUT}  P]]
 
@@ -28,13 +28,13 @@ proc trigger {x0 y0 k} {
     foreach c $cols {
         lassign $c nt na nk nnf nnets pt pa pk pnf pnets gate
         set xstart $x
-        lassign [trigrow $x $yN up $nt $na $nk $nnf $nnets $lev $pitch spans] xn ngate
-        lassign [trigrow $x $yP dn $pt $pa $pk $pnf $pnets $lev $pitch spans] xp pgate
+        lassign [trigger_row $x $yN up $nt $na $nk $nnf $nnets $lev $pitch spans] xn ngate
+        lassign [trigger_row $x $yP dn $pt $pa $pk $pnf $pnets $lev $pitch spans] xp pgate
         set x [expr {max($xn, $xp) + 0.35}]
 
         # gate straps facing the middle, joined across
-        set nb [padstrap $ngate "" 0.0]
-        set pb [padstrap $pgate "" 0.0]
+        set nb [gate_strap $ngate "" 0.0]
+        set pb [gate_strap $pgate "" 0.0]
         set j1 [expr {max([lindex $nb 0], [lindex $pb 0])}]
         rect metal1 $j1 [lindex $pb 1] [expr {$j1 + 0.29}] [lindex $nb 3]
         lappend straps [list $gate $j1 [lindex $pb 3] [lindex $nb 1] $xstart $x]
@@ -60,8 +60,8 @@ proc trigger {x0 y0 k} {
     # rails, taps and well
     set yvss [expr {$yN + 2.05 + 6 * $pitch}]
     set yvddi [expr {$yP - 2.05 - 6 * $pitch}]
-    taprow p $x0 [expr {$yvss - 0.2}] [expr {$xend + 4.5}]
-    taprow n $x0 [expr {$yvddi - 0.21}] [expr {$xend + 4.5}]
+    tap_row p $x0 [expr {$yvss - 0.2}] [expr {$xend + 4.5}]
+    tap_row n $x0 [expr {$yvddi - 0.21}] [expr {$xend + 4.5}]
     rect nwell [expr {$x0 - 0.4}] [expr {$yvddi - 0.6}] [expr {$xend + 4.9}] [expr {$yP + 2.2}]
 
     # input: both input columns joined across the middle
@@ -103,12 +103,12 @@ proc trigger {x0 y0 k} {
     set yv [lindex [dict get $spans "up VDDI"] 2]
     rect metal3 [expr {$xv - 0.2}] [expr {$yvddi - 0.25}] [expr {$xv + 0.2}] [expr {$yv + 0.2}]
     rect via2 [expr {$xv - 0.14}] [expr {$yv - 0.14}] [expr {$xv + 0.14}] [expr {$yv + 0.14}]
-    stack12 $xv $yvddi
+    stack_to_metal3 $xv $yvddi
     set xs [expr {$xend + 3.0}]
     set ys [lindex [dict get $spans "dn VSS"] 2]
     rect metal3 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$yvss + 0.25}]
     rect via2 [expr {$xs - 0.14}] [expr {$ys - 0.14}] [expr {$xs + 0.14}] [expr {$ys + 0.14}]
-    stack12 $xs $yvss
+    stack_to_metal3 $xs $yvss
 
     return [dict create in [list $x0 $ymid] out [list $xo $yo1 $yo2] n [list $xn $yn1] \
         vddi $yvddi vss $yvss xend [expr {$xend + 4.5}] ytop [expr {$yvss + 0.21}] ybot [expr {$yvddi - 0.21}]]
@@ -116,9 +116,9 @@ proc trigger {x0 y0 k} {
 
 
 # a strip extended to its line level; rails (level 6) stay metal1
-proc trigstrip {s dir yl net lv spansvar} {
+proc trigger_strip {s dir yl net lv spansvar} {
     upvar $spansvar spans
-    set xc [cx $s]
+    set xc [centre_x $s]
     if {$dir eq "up"} {
         rect metal1 [expr {$xc - 0.13}] [lindex $s 1] [expr {$xc + 0.13}] [expr {$yl + 0.2}]
     } else {
@@ -138,24 +138,24 @@ proc trigstrip {s dir yl net lv spansvar} {
 
 # one row of a column: count devices from x, strips run up (NMOS, rail VSS) or down (PMOS, rail
 # VDDI) to their line levels; returns the row's end and its gate pads
-proc trigrow {x y dir type size count nf nets lev pitch spansvar} {
+proc trigger_row {x y dir type size count nf nets lev pitch spansvar} {
     upvar $spansvar spans
     if {$dir eq "up"} {
         set c {topc 0 botc 1}; set pads gb; set rail VSS; set sign 1
     } else {
         set c {topc 1 botc 0}; set pads gt; set rail VDDI; set sign -1
     }
-    set w [lindex [devsize $type {*}$size nf $nf {*}$c] 2]
+    set w [lindex [device_size $type {*}$size nf $nf {*}$c] 2]
     set gate {}
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$x + $w}]
-        set d [dev $x $y $type {*}$size nf $nf {*}$c]
+        set d [device $x $y $type {*}$size nf $nf {*}$c]
         lappend gate {*}[dict get $d $pads]
         foreach s [dict get $d sd] net $nets {
             if {$net eq "-"} continue
             set lv [dict get $lev $net]
             if {$net eq $rail} {set lv 6}
-            trigstrip $s $dir [expr {$y + $sign * (2.05 + $lv * $pitch)}] $net $lv spans
+            trigger_strip $s $dir [expr {$y + $sign * (2.05 + $lv * $pitch)}] $net $lv spans
         }
         set x [expr {$x + $w + 0.55}]
     }
