@@ -110,6 +110,28 @@ proc tap_box {kind x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# tap box without metal1, where another net's metal1 crosses a ring: diffusion, contacts, local
+# interconnect
+proc tap_bare {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+}
+
+# guard ring of taps 0.41 um wide, outer edges x1 y1 x2 y2; the sides named in bare (bottom, top, left,
+# right) carry no metal1
+proc guard_ring {kind x1 y1 x2 y2 {bare {}}} {
+    set sides [dict create \
+        bottom [list $x1 $y1 $x2 [expr {$y1 + 0.41}]] \
+        top [list $x1 [expr {$y2 - 0.41}] $x2 $y2] \
+        left [list $x1 $y1 [expr {$x1 + 0.41}] $y2] \
+        right [list [expr {$x2 - 0.41}] $y1 $x2 $y2]]
+    dict for {side r} $sides {
+        if {$side in $bare} {tap_bare $kind {*}$r} else {tap_box $kind {*}$r}
+    }
+}
+
 # tap row, 0.41 um high
 proc tap_row {kind x1 y1 x2} {
     tap_box $kind $x1 $y1 $x2 [expr {$y1 + 0.41}]
@@ -347,6 +369,27 @@ proc draw_afe {fingers} {
     rect metal2 [expr {$xct - 0.2}] [expr {[centre_y $d1] - 0.55}] [expr {[centre_x $d1] + 0.18}] [expr {[centre_y $d1] + 0.55}]
     via12 [expr {$xi + 0.2}] $yi
 
+    # guard ring around the discharge switch, whose drain is the CT pad: p taps on VSS, closed on the
+    # trigger's VSS tap row; its top side in local interconnect only, under the gate's metal1
+    lassign [dict get $ds diff] a b c d
+    guard_ring p [expr {$a - 0.75}] [expr {$ys - 0.2}] [expr {$c + 0.75}] [expr {[lindex $t 3] + 0.61}] top
+
+    # EN keeper beside the discharge switch: source down to the VSS tap row, gate up to ENB, drain over
+    # to EN's gate line
+    set kp [device 15.0 $yn $nf w 0.42 l 10 nf 1 topc 1 botc 0]
+    lassign [dict get $kp sd] k0 k1
+    rect metal1 [expr {[centre_x $k0] - 0.115}] $ys [expr {[centre_x $k0] + 0.115}] [expr {[lindex $k0 3] + 0.06}]
+    set kg [lindex [dict get $kp gt] 0]
+    set kgx [centre_x $kg]
+    rect metal1 [expr {$kgx - 0.145}] [expr {[lindex $kg 1] - 0.03}] [expr {$kgx + 0.145}] [expr {$yenb + 0.18}]
+    via12 $kgx $yenb
+    set kox [expr {[centre_x $k1] + 0.47}]
+    set kj [expr {[lindex $k1 3] + 0.06}]
+    set yk [expr {$yn + 1.1}]
+    rect metal1 [expr {[centre_x $k1] - 0.115}] [expr {$kj - 0.26}] [expr {$kox + 0.13}] $kj
+    rect metal1 [expr {$kox - 0.13}] [expr {$kj - 0.26}] [expr {$kox + 0.13}] [expr {$yk + 0.15}]
+    rect metal1 [expr {$kox - 0.13}] [expr {$yk - 0.15}] [expr {[dict get $en gx] + 0.145}] [expr {$yk + 0.15}]
+
     # MID up to the OSC buffer
     lassign [dict get $dr mid] mx my
     set xm [expr {[dict get $bf gx] - 2.0}]
@@ -376,6 +419,8 @@ proc draw_afe {fingers} {
     lappend pins [list OSC metal1 [expr {$ox - 0.13}] [expr {$yn + 2.5}] [expr {$ox + 0.13}] [expr {$yn + 3.0}] 8 signal]
     lappend pins [list DRV metal4 $xL [expr {$yNb - 2.1}] [expr {$xL + 2.0}] [expr {$yNb - 0.1}]]
     lappend pins [list VDDI metal4 [lindex $vddi 0] 0.5 [lindex $vddi 1] 5.0]
+    lappend pins [list TRIG metal3 [expr {$xo - 0.2}] [expr {$yo1 + 0.3}] [expr {$xo + 0.2}] [expr {$yo1 + 0.7}]]
+    lappend pins [list ENB metal2 [expr {$kgx + 1.0}] [expr {$yenb - 0.15}] [expr {$kgx + 1.4}] [expr {$yenb + 0.15}]]
     lassign [dict get $tr n] nx ny
     lappend pins [list $::core_label metal2 [expr {$nx - 0.16}] [expr {$ny - 0.16}] [expr {$nx + 0.16}] [expr {$ny + 0.16}]]
     return [list $W $yend $pins]

@@ -36,7 +36,8 @@ proc switch_pair {xc y0} {
     set xs0 [expr {$xc - 3.5 * $pitch}]
     set xL [expr {$xs0 - $phw}]
     set xR [expr {$xs0 + 7 * $pitch + $phw}]
-    set x0 [expr {$xs0 - $dumoff - $dhw - 0.5}]
+    # select buffer left of the guard rings
+    set x0 [expr {$xs0 - $dumoff - $dhw - 2.5}]
 
     # gate lines: PMOS above its row, NMOS below its row (inner, outer)
     set lineP(SELI) [list [expr {$yPt + 0.75}] [expr {$yPt + 1.15}]]
@@ -146,9 +147,18 @@ proc switch_pair {xc y0} {
     }
 
     # taps and wells
-    tap_row n [expr {$x0 - 8.8}] [expr {$yPt + 2.1}] [expr {$dR + 0.2}]
-    tap_row p [expr {$x0 - 8.8}] [expr {$yNb - 2.51}] [expr {$dR + 0.2}]
-    rect nwell [expr {$x0 - 9.2}] [expr {$yP - $hp - 0.8}] [expr {$dR + 0.6}] [expr {$yPt + 2.9}]
+    tap_row n [expr {$x0 - 8.8}] [expr {$yPt + 2.1}] [expr {$dR + 0.75}]
+    tap_row p [expr {$x0 - 8.8}] [expr {$yNb - 2.51}] [expr {$dR + 0.75}]
+    rect nwell [expr {$x0 - 9.2}] [expr {$yP - $hp - 0.8}] [expr {$dR + 0.93}] [expr {$yPt + 2.9}]
+
+    # guard rings, closed between the rows and beside the dummies: p taps on VSS around the NMOS row,
+    # n taps on VDDI (the PMOS body) around the PMOS row
+    set ytop [expr {$yN + $hn}]
+    set rl [expr {$dL - 0.75}]
+    set rr [expr {$dR + 0.75}]
+    guard_ring p $rl [expr {$yNb - 2.51}] $rr [expr {$ytop + 1.1}]
+    guard_ring n $rl [expr {$ytop + 1.43}] $rr [expr {$yPt + 2.51}]
+    rect nwell [expr {$rl - 0.18}] [expr {$ytop + 1.25}] [expr {$rr + 0.18}] [expr {$yPt + 2.9}]
 
     return [dict create x0 $x0 xL $xL xR $xR yN $yN yP $yP yNb $yNb yPt $yPt dL $dL dR $dR stem $stem ref $ref]
 }
@@ -281,7 +291,8 @@ proc select_buffer {x0 yN yNb yPt} {
     set a [inverter [expr {$x0 - 7.0}] $yPi $yN $ph {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
     set b [inverter [expr {$x0 - 4.0}] $yPi $yN $pf {w 2 l 0.15} $nf {w 1 l 0.15} $yp2 $yn2]
     tap_row n [expr {$x0 - 8.2}] [expr {$yPi + 1.6}] [expr {$x0 - 2.6}]
-    set ysel [expr {$yN + 6.5}]
+    # SEL below the STEM band, outside the STEM port's box at the left edge
+    set ysel [expr {$yN + 2.5}]
     rect metal1 0.2 [expr {$ysel - 0.15}] [expr {[dict get $a gx] + 0.1}] [expr {$ysel + 0.15}]
     set y1 [expr {$yN + 5.5}]
     rect metal1 [expr {[dict get $a ox] - 0.13}] [expr {$y1 - 0.15}] [expr {[dict get $b gx] + 0.1}] [expr {$y1 + 0.15}]
@@ -294,10 +305,10 @@ proc select_buffer {x0 yN yNb yPt} {
     rect metal2 [expr {$xa - 0.2}] [expr {$yNb - 1.85}] [expr {$xa + 0.2}] [expr {$yPt + 1.85}]
     rect metal2 [expr {$xb - 0.2}] [expr {$yNb - 1.15}] [expr {$xb + 0.2}] [expr {$yPt + 1.15}]
     foreach {y1 y2} [list [expr {$yPt + 1.45}] [expr {$yPt + 1.85}] [expr {$yNb - 1.85}] [expr {$yNb - 1.45}]] {
-        rect metal2 [expr {$xa - 0.2}] $y1 [expr {$x0 + 4.0}] $y2
+        rect metal2 [expr {$xa - 0.2}] $y1 [expr {$x0 + 6.0}] $y2
     }
     foreach {y1 y2} [list [expr {$yPt + 0.75}] [expr {$yPt + 1.15}] [expr {$yNb - 1.15}] [expr {$yNb - 0.75}]] {
-        rect metal2 [expr {$xb - 0.2}] $y1 [expr {$x0 + 4.0}] $y2
+        rect metal2 [expr {$xb - 0.2}] $y1 [expr {$x0 + 6.0}] $y2
     }
     return [dict create sel [list 0.2 $ysel]]
 }
