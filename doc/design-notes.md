@@ -45,6 +45,12 @@ names the command that made it.
   0 H bond-wire inductors moved the power row in its fifth digit. Fix: each recorded case adds its
   elements in its own deck, and the fixture is unchanged.
 
+- **The kit's plain diode models lose a pad's current to rounding.** The pw2nd and pd2nw models
+  carry a series resistance of about 10 pOhm at 50 um2, and a reverse-biased pd2nw read -7.6 uA at
+  0.6 V and -15.3 uA at 1.2 V, exactly V x 1.27e-5 S. Fix: the board's clamps use the kit's _esd
+  variants of the same junctions, which set the internal resistance to zero and put 1.11 Ohm in
+  series (20 pA a diode at 70 C).
+
 ## Transient accuracy (review R6)
 
 The period must converge to 0.01% a period, shown once by halving the step. The first settings
@@ -173,6 +179,13 @@ reference 0.0064%; 200 kOhm: stem 0.0044%, reference 0.0052%), and the ratio err
   macro's 100 pF MOS capacitor on VDDI (J2) the inrush is 3.6 mA and the wake-up 0.205 us at tt
   (3.0 to 4.1 mA over the corners, bench hdr).
 
+- **EN had no pull-down.** A released EN pin with 1 uA of board leakage from VDD rose to 1.73 V and
+  woke the macro (VDDI 1.80 V, tt, benches/hdr.sp copy 8 without the keeper); with its buffer's
+  rail at 0 V the buffer's junction held EN at 0.69 V, just under the EN inverter's trip. Fix: a
+  0.42/10 um keeper NMOS from EN to VSS gated by the inverter's output; the released pin now sits
+  near 0.1 V and VDDI at 2 uV (row hdr_en_float), and the keeper carries 1.7 to 2.1 pA with EN high
+  (row hdr_keeper). `signoff sim signoff/osavia.toml hdr --corner tt`.
+
 ## osavia_drv and osavia_sw
 
 - **Slow-hot crossing.** NMOS on-resistance rises about 28% from -20 C to 70 C; with 30 um the
@@ -239,6 +252,16 @@ signoff/osavia.toml BENCH --corner C`).
   gates are strapped at both ends (about 2 Ohm of series resistance instead of about 8), and the
   driver's 25 um PMOS fingers, contacted at one end, add about 0.1 ns of gate delay by estimate;
   neither is simulated.
+
+- **Renaming a layout procedure to `snap` broke Magic.** `snap` is a Magic command that the kit's
+  device generators call; the generators then drew empty gate pads ("Box out of bounds") and the
+  build stopped. Fix: the procedure is `on_grid`.
+- **No room for a guard ring's column.** The select buffer sat 0.5 um from the switch pair's left
+  dummy, where the ring's tap column goes. Fix: the buffer moved 2 um left, its metal 2 gate
+  lines extended to meet the switch's lines.
+- **A port lost its use.** The SEL metal 1 line ran inside the STEM port's labelled band, and
+  Magic wrote STEM without its use ("Exactly one label may be present under the cursor box").
+  Fix: SEL runs below the band; the Magic log has no such line.
 
 ## osavia_seq and its benches
 
