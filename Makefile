@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout model jitter-tran recorded model-records datasheet-data flow
+.PHONY: run check test build sim tools layout model jitter-tran recorded model-records datasheet-data flow
 
 tools:
 	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
@@ -68,7 +68,11 @@ run: build
 sim: build
 	signoff sim signoff/osavia.toml $(BENCH) --corner $(CORNER)
 
-check: build
+# Tests of the measurement scripts (tests/): known logs and reports with known answers
+test:
+	python3 -m unittest discover -s tests
+
+check: build test
 	@mkdir -p build
 	@set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """osavia_seq through the stock OpenROAD flow on sky130hd at 10 MHz; prints its figures."""
 
+import glob
 import json
 import os
 import re
@@ -107,48 +108,133 @@ def last_int(text, pattern, what):
     return int(values[-1])
 
 
-def figures(work, env):
-    sub = os.path.join(PLATFORM, DESIGN, VARIANT)
-    logs = os.path.join(work, "logs", sub)
-    reports = os.path.join(work, "reports", sub)
-    results = os.path.join(work, "results", sub)
-    out = {}
+# Each parser takes a report's text and returns its figures, or raises FlowError.
 
-    finish = read(os.path.join(reports, "6_finish.rpt"))
-    match = re.search(r"^worst slack max (\S+)", finish, re.M)
+# yosys's FSM passes: a state register that it found, extracted, re-encoded or mapped
+FSM_RECODED = re.compile(r"^(Found FSM state register|Extracting FSM|Recoding FSM|\s*mapping auto encoding|"
+                         r"Mapping FSM)", re.M)
+
+
+def synthesis_fsm(text):
+    """Fails unless the synthesis log shows the FSM pass ran and found no state machine to re-encode."""
+    if "Executing FSM_DETECT pass" not in text:
+        raise FlowError("synthesis log: no FSM_DETECT pass")
+    found = FSM_RECODED.findall(text)
+    if found:
+        line = next(l for l in text.splitlines() if FSM_RECODED.match(l))
+        raise FlowError(f"synthesis log: a recoded state machine ({len(found)} lines, first: {line.strip()})")
+
+
+def finish_setup(text):
+    """Worst setup slack over both corners, from 6_finish.rpt."""
+    match = re.search(r"^worst slack max (\S+)", text, re.M)
     if not match:
         raise FlowError("6_finish.rpt: no worst slack max")
-    out["setup_slack_ns"] = float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise FlowError(f"6_finish.rpt: worst slack max '{match.group(1)}' is no number")
 
-    report = json.loads(read(os.path.join(logs, "6_report.json")))
-    for key, name in [("finish__timing__hold__ws", "hold_slack_ns"),
-                      ("finish__design__instance__count__stdcell", "cells"),
-                      ("finish__design__instance__count__class:sequential_cell", "sequential_cells"),
-                      ("finish__design__instance__area__stdcell", "area_um2")]:
-        if key not in report:
-            raise FlowError(f"6_report.json: no {key}")
-        out[name] = report[key]
 
-    route = read(os.path.join(logs, "5_2_route.log"))
-    drc = last_int(route, r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", "router DRC count")
-    nets = last_int(route, r"\[INFO ANT-0002\] Found (\d+) net violations", "antenna net count")
-    pins = last_int(route, r"\[INFO ANT-0001\] Found (\d+) pin violations", "antenna pin count")
-    out["route_violations"] = drc + nets + pins
+REPORT_KEYS = [("finish__timing__hold__ws", "hold_slack_ns"),
+               ("finish__design__instance__count__stdcell", "cells"),
+               ("finish__design__instance__count__class:sequential_cell", "sequential_cells"),
+               ("finish__design__instance__area__stdcell", "area_um2")]
 
-    count = read(os.path.join(reports, "6_drc_count.rpt")).strip()
+
+def report_json(text):
+    """Hold slack over both corners, cells and area, from 6_report.json."""
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"6_report.json: {error}")
+    out = {}
+    for key, name in REPORT_KEYS:
+        value = report.get(key) if isinstance(report, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FlowError(f"6_report.json: no number under {key}")
+        out[name] = value
+    return out
+
+
+def route_violations(text):
+    """Router DRC, antenna net and antenna pin violations of 5_2_route.log, the last of each, summed."""
+    drc = last_int(text, r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", "router DRC count")
+    nets = last_int(text, r"\[INFO ANT-0002\] Found (\d+) net violations", "antenna net count")
+    pins = last_int(text, r"\[INFO ANT-0001\] Found (\d+) pin violations", "antenna pin count")
+    return drc + nets + pins
+
+
+def drc_count(text):
+    count = text.strip()
     if not count.isdigit():
         raise FlowError(f"6_drc_count.rpt: '{count}' is no count")
-    out["klayout_drc_violations"] = int(count)
+    return int(count)
 
-    # power at the clocks of the SDC, per corner: the Total row of each "Corner:" block
-    power = finish[finish.find("finish report_power"):]
+
+def corner_power(text):
+    """Total and leakage power of each corner (uW): the Total row of each "Corner:" block of 6_finish.rpt."""
+    at = text.find("finish report_power")
+    if at < 0:
+        raise FlowError("6_finish.rpt: no report_power section")
+    power = text[at:]
+    out = {}
     for corner in CORNERS:
         match = re.search(rf"^Corner: {corner}\n(?:.*\n)*?Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)",
                           power, re.M)
         if not match:
             raise FlowError(f"6_finish.rpt: no power of corner {corner}")
-        out[f"power_{corner}_uw"] = float(match.group(4)) * 1e6
-        out[f"leakage_{corner}_uw"] = float(match.group(3)) * 1e6
+        try:
+            out[f"power_{corner}_uw"] = float(match.group(4)) * 1e6
+            out[f"leakage_{corner}_uw"] = float(match.group(3)) * 1e6
+        except ValueError:
+            raise FlowError(f"6_finish.rpt: power of corner {corner} is no number")
+    return out
+
+
+def corner_slacks(text):
+    """Setup and hold slack of each corner (ns) from the corner_slack lines of STA_TCL (seconds)."""
+    out = {}
+    for corner in CORNERS:
+        for kind in ["setup", "hold"]:
+            match = re.search(rf"^corner_slack {kind} {corner} (\S+)$", text, re.M)
+            if not match:
+                raise FlowError(f"corners.log: no {kind} slack at {corner}")
+            try:
+                out[f"{kind}_slack_{corner}_ns"] = float(match.group(1)) * 1e9
+            except ValueError:
+                raise FlowError(f"corners.log: {kind} slack at {corner} '{match.group(1)}' is no number")
+    return out
+
+
+def agree(out):
+    """The flow's worst slack must be the minimum of the per-corner slacks."""
+    for kind in ["setup", "hold"]:
+        worst = min(out[f"{kind}_slack_{c}_ns"] for c in CORNERS)
+        if abs(worst - out[f"{kind}_slack_ns"]) > 0.01:
+            raise FlowError(f"{kind} slack: flow {out[f'{kind}_slack_ns']} ns, "
+                            f"corners {worst:.4f} ns")
+
+
+def synthesis_logs(logs):
+    paths = sorted(glob.glob(os.path.join(logs, "1_*yosys*.log")))
+    if not paths:
+        raise FlowError(f"no synthesis log in {logs}")
+    return "".join(read(path) for path in paths)
+
+
+def figures(work, env):
+    sub = os.path.join(PLATFORM, DESIGN, VARIANT)
+    logs = os.path.join(work, "logs", sub)
+    reports = os.path.join(work, "reports", sub)
+    results = os.path.join(work, "results", sub)
+
+    finish = read(os.path.join(reports, "6_finish.rpt"))
+    out = {"setup_slack_ns": finish_setup(finish)}
+    out.update(report_json(read(os.path.join(logs, "6_report.json"))))
+    out["route_violations"] = route_violations(read(os.path.join(logs, "5_2_route.log")))
+    out["klayout_drc_violations"] = drc_count(read(os.path.join(reports, "6_drc_count.rpt")))
+    out.update(corner_power(finish))
 
     lib = os.path.join(env["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
     tcl = os.path.join(work, "corners.tcl")
@@ -158,20 +244,8 @@ def figures(work, env):
                                results=results))
     sta_log = os.path.join(work, "corners.log")
     run(["openroad", "-no_init", "-threads", "1", "-exit", tcl], sta_log, work, env, 600)
-    sta = read(sta_log)
-    for corner in CORNERS:
-        for kind in ["setup", "hold"]:
-            match = re.search(rf"^corner_slack {kind} {corner} (\S+)$", sta, re.M)
-            if not match:
-                raise FlowError(f"corners.log: no {kind} slack at {corner}")
-            out[f"{kind}_slack_{corner}_ns"] = float(match.group(1)) * 1e9
-
-    # the flow's worst slack and the per-corner script must agree
-    for kind in ["setup", "hold"]:
-        worst = min(out[f"{kind}_slack_{c}_ns"] for c in CORNERS)
-        if abs(worst - out[f"{kind}_slack_ns"]) > 0.01:
-            raise FlowError(f"{kind} slack: flow {out[f'{kind}_slack_ns']} ns, "
-                            f"corners {worst:.4f} ns")
+    out.update(corner_slacks(read(sta_log)))
+    agree(out)
     return out
 
 
@@ -182,7 +256,9 @@ def main():
     env = None
     try:
         env = environment(work)
-        make(work, env, TARGETS)
+        make(work, env, TARGETS[:1])
+        synthesis_fsm(synthesis_logs(os.path.join(work, "logs", PLATFORM, DESIGN, VARIANT)))
+        make(work, env, TARGETS[1:])
         make(work, env, ["drc"])
         values = figures(work, env)
     except FlowError as error:

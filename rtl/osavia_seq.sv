@@ -5,8 +5,9 @@
 // oscillator periods of each channel, so the host computes Rstem = Rref * cnt_stem / cnt_ref.
 // A period counter clocked by OSC skips the first periods after each channel change and marks the
 // counting window; only that marker crosses into the clock domain, so a stem shorted into a fast
-// oscillation cannot alias into a plausible count. Timeouts and range checks end a bad reading
-// with a flag naming the channel, and the registers that are idle are clock-gated.
+// oscillation cannot alias into a plausible count. Timeouts, an OSC-activity watchdog and range
+// checks end a bad reading with a flag naming the channel, an unreachable state ends it with both
+// flags, and the registers that are idle are clock-gated.
 
 module osavia_seq #(
   parameter int INTERLEAVE = 0
@@ -34,6 +35,7 @@ module osavia_seq #(
   localparam int DISCHARGE_CLK = 200;
   localparam int SKIP_TIMEOUT = 1 << 15;
   localparam int COUNT_TIMEOUT = 1 << 19;
+  localparam int STALL_TIMEOUT = 1 << 15;
 
   localparam logic [19:0] CNT_MAX = '1;
   localparam logic [19:0] STEM_MIN = 20'd887;
@@ -43,14 +45,13 @@ module osavia_seq #(
   localparam logic CHAN_STEM = 1'b1;
   localparam logic CHAN_REF = 1'b0;
 
-  typedef enum logic [2:0] {
-    IDLE       = 3'd0,
-    DISCHARGE  = 3'd1,
-    STEM_SKIP  = 3'd2,
-    STEM_COUNT = 3'd3,
-    REF_SKIP   = 3'd4,
-    REF_COUNT  = 3'd5
-  } state_t;
+  // state codes; 6 and 7 are unreachable
+  localparam logic [2:0] IDLE       = 3'd0;
+  localparam logic [2:0] DISCHARGE  = 3'd1;
+  localparam logic [2:0] STEM_SKIP  = 3'd2;
+  localparam logic [2:0] STEM_COUNT = 3'd3;
+  localparam logic [2:0] REF_SKIP   = 3'd4;
+  localparam logic [2:0] REF_COUNT  = 3'd5;
 
   // Reset and start synchronisers (free-running clock)
 
@@ -63,18 +64,21 @@ module osavia_seq #(
 
   assign reset_n = rst_sync[1];
 
-  logic [2:0] start_sync;
+  // Reset fills the start history with ones, so a start held high through reset is no edge. A start
+  // is taken when two samples in a row are high after a low one: a pulse seen at one edge is not.
+  logic [3:0] start_sync;
   logic       start_take;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) start_sync <= 3'b000;
-    else          start_sync <= {start_sync[1:0], start};
+    if (!reset_n) start_sync <= 4'b1111;
+    else          start_sync <= {start_sync[2:0], start};
 
-  assign start_take = start_sync[1] & ~start_sync[2] & ~busy;
+  assign start_take = start_sync[1] & start_sync[2] & ~start_sync[3] & ~busy;
 
   // Clock gates
 
-  state_t state;
+  // synthesis keeps these codes: a re-encoded state machine drops the unreachable ones
+  (* fsm_encoding = "none" *) logic [2:0] state;
   logic   window_seen;
   logic   count_stem, count_ref;
   logic   gclk_seq, gclk_stem, gclk_ref;
@@ -82,7 +86,8 @@ module osavia_seq #(
   assign count_stem = window_seen && (state == STEM_SKIP || state == STEM_COUNT);
   assign count_ref  = window_seen && (state == REF_SKIP || state == REF_COUNT);
 
-  osavia_seq_clock_gate seq_gate  (.clk, .enable(busy | start_take),       .gclk(gclk_seq));
+  // A state other than IDLE keeps its clock, so that an upset state is cleared even with busy low
+  osavia_seq_clock_gate seq_gate  (.clk, .enable(busy | start_take | (state != IDLE)), .gclk(gclk_seq));
   osavia_seq_clock_gate stem_gate (.clk, .enable(start_take | count_stem),  .gclk(gclk_stem));
   osavia_seq_clock_gate ref_gate  (.clk, .enable(start_take | count_ref),   .gclk(gclk_ref));
 
@@ -119,6 +124,18 @@ module osavia_seq #(
 
   assign window_seen = window_sync[1];
 
+  // OSC activity into the clock domain: the period counter's lowest bit through two flops, and a
+  // third that holds its last value. The counter stops at the window's end, so a fast OSC that
+  // aliases this bit does so for at most one window.
+  logic [2:0] activity_sync;
+  logic       activity;
+
+  always_ff @(posedge gclk_seq or negedge reset_n)
+    if (!reset_n) activity_sync <= 3'b000;
+    else          activity_sync <= {activity_sync[1:0], period[0]};
+
+  assign activity = activity_sync[2] ^ activity_sync[1];
+
   // Counters
 
   always_ff @(posedge gclk_stem or negedge reset_n)
@@ -134,13 +151,20 @@ module osavia_seq #(
   // Sequence
 
   logic [18:0] timer;
+  logic [14:0] stall;
   logic [2:0]  block;
   logic        last_block;
   logic        stem_bad, ref_bad;
+  logic        watching, stalled;
 
   assign last_block = (block == 3'(BLOCKS - 1));
   assign stem_bad   = (cnt_stem < STEM_MIN) || (cnt_stem == CNT_MAX);
   assign ref_bad    = (cnt_ref < REF_MIN) || (cnt_ref > REF_MAX);
+
+  // the watchdog runs in every state with EN high
+  assign watching = (state == STEM_SKIP) || (state == STEM_COUNT) || (state == REF_SKIP)
+                    || (state == REF_COUNT);
+  assign stalled  = watching && !activity && (stall == 15'(STALL_TIMEOUT - 1));
 
   always_ff @(posedge gclk_seq or negedge reset_n)
     if (!reset_n) begin
@@ -154,11 +178,15 @@ module osavia_seq #(
       err_range   <= 1'b0;
       err_chan    <= 1'b0;
       timer       <= '0;
+      stall       <= '0;
       block       <= '0;
     end else begin
       timer <= timer + 19'd1;
+      stall <= activity ? '0 : stall + 15'd1;
 
-      case (state)
+      // OSC stopped inside a channel: the reading ends naming the channel in use
+      if (stalled) finish(1'b1, 1'b0, sel);
+      else case (state)
         IDLE:
           if (start_take) begin
             state       <= DISCHARGE;
@@ -178,6 +206,7 @@ module osavia_seq #(
             en    <= 1'b1;
             sel   <= 1'b1;
             timer <= '0;
+            stall <= '0;
           end
 
         STEM_SKIP: begin
@@ -199,6 +228,7 @@ module osavia_seq #(
               sel   <= 1'b0;
               arm   <= 1'b0;
               timer <= '0;
+              stall <= '0;
             end
           end else if (timer == 19'(COUNT_TIMEOUT - 1)) begin
             finish(1'b1, 1'b0, CHAN_STEM);
@@ -223,13 +253,15 @@ module osavia_seq #(
               sel   <= 1'b1;
               arm   <= 1'b0;
               timer <= '0;
+              stall <= '0;
               block <= block + 3'd1;
             end
           end else if (timer == 19'(COUNT_TIMEOUT - 1)) begin
             finish(1'b1, 1'b0, CHAN_REF);
           end
 
-        default: finish(1'b0, 1'b0, 1'b0);
+        // an unreachable code: both flags, back to IDLE
+        default: finish(1'b1, 1'b1, 1'b0);
       endcase
     end
 

@@ -13,10 +13,10 @@ import os
 import re
 import sys
 
-import matplotlib
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+plt = None
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
@@ -29,9 +29,16 @@ def fail(msg):
 
 
 def figure_in_log(path, name):
-    """The last 'name=value' that signoff sim printed in a log."""
+    """The last 'name=value' that signoff sim printed in a log; the run's own folder (the log's path
+    without .log) must hold ngspice logs with no 'unrecognized parameter' line."""
     if not os.path.exists(path):
         fail("missing " + path + " (make datasheet-data)")
+    try:
+        bad = model.unrecognized_in_runs(path[:-len(".log")])
+    except model.BenchError as error:
+        fail(str(error))
+    if bad:
+        fail("; ".join(bad[:3]))
     found = re.findall(r"\b%s=([-+0-9.eE]+)" % name, open(path).read())
     if not found:
         fail("no %s in %s" % (name, path))
@@ -134,8 +141,12 @@ def plot_startup():
 
 
 def main():
+    global plt
     if len(sys.argv) != 2:
         fail("usage: python3 scripts/datasheet_plots.py CI_SPEC_DIR")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     ci = ci_values(sys.argv[1])
     plot_startup()
     plot_power(ci)

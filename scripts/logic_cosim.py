@@ -35,6 +35,11 @@ WINDOW = {0: 64, 1: 8}
 BLOCKS = {0: 1, 1: 8}
 SKIP_TIMEOUT = 1 << 15
 COUNT_TIMEOUT = 1 << 19
+# the watchdog: done rises 2^15 + 2 to 2^15 + 3 clk after the last rising OSC edge that the logic takes
+STALL_TIMEOUT = 1 << 15
+STALL_AFTER_EDGE = (STALL_TIMEOUT + 2, STALL_TIMEOUT + 3)
+# a short inside a window ends the reading within this time of the short
+SHORT_LIMIT = 3.3e-3
 OUTPUT_DELAY = 150e-9    # d_cosim's output delay in the deck, above the largest step
 BRIDGE_DELAY = 1e-9      # the adc_bridge's rise delay, OSC into the logic
 
@@ -52,7 +57,9 @@ TMAX = 100e-9
 # stimulus
 RESET_END = 1e-6
 START_AT = 2e-6
-START_CYCLES = {"normal": 3, "one_cycle": 1}
+# start high for this many rising clock edges; a start is taken when it is high at two edges in a row
+START_CYCLES = {"normal": 3, "two_cycle": 2, "one_cycle": 1}
+START_TAKEN = {"normal": True, "two_cycle": True, "one_cycle": False}
 EDGE = 1e-9
 
 OUTPUTS = (["en", "sel", "busy", "done"] + [f"cs{i}" for i in range(20)] + [f"cr{i}" for i in range(20)]
@@ -61,7 +68,7 @@ FLAGS = ("done", "busy", "en", "err_timeout", "err_range", "err_chan")
 
 _ERROR = re.compile(r"\berror\b|fatal|abort|cannot|can't|could not|unable to|not found|no such|unknown (model|device)|"
                     r"timestep too small|singular matrix|failed|in the past|queue overflow|time reversal|"
-                    r"behind vtime|impossible delay|mismatched", re.I)
+                    r"behind vtime|impossible delay|mismatched|unrecognized parameter", re.I)
 
 
 class RunError(Exception):
@@ -118,11 +125,14 @@ def deck(case):
     start = [(0, 0)]
     for t_on, t_off in start_times(case):
         start += pulse(vdd, t_on, t_off)
+    short = [(0, 0), (1, 0)]
+    if "short_at" in case:
+        short = [(0, 0), (case["short_at"], 0), (case["short_at"] + EDGE, 1)]
     fields = {
         "VDD": f"{vdd:g}", "RSTEM": f"{case['rstem']:g}", "RREF": f"{case['rref']:g}", "C0": f"{case['c0']:g}",
         "VSPH": f"{case['vsph']:g}", "VSPL": f"{case['vspl']:g}",
         "MODEL": " ".join(f"{k}={v:g}" for k, v in case.get("model", {}).items()),
-        "RST_PWL": pwl(rst), "START_PWL": pwl(start),
+        "RST_PWL": pwl(rst), "START_PWL": pwl(start), "SHORT_PWL": pwl(short),
         "VVP": "seq_interleave.vvp" if case.get("interleave", 0) else "seq.vvp",
         "STOP": f"{case['stop']:g}", "TMAX": f"{case.get('tmax', TMAX):g}",
     }
@@ -157,7 +167,7 @@ def run_case(case, build_folder, folder):
             raise RunError(f"no end within the wall-clock guard of {guard:.0f} s")
     wall = time.monotonic() - start
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+    bad = log_errors(text)
     if done.returncode != 0 or bad:
         raise RunError(f"ngspice exit {done.returncode}; {len(bad)} error lines: {'; '.join(bad[:3])} (see {log})")
     if "run complete" not in text:
@@ -166,6 +176,11 @@ def run_case(case, build_folder, folder):
     edges = rising_edges(folder / "osc.raw", case["vdd"] / 2)
     signals = read_vcd(folder / "logic.vcd")
     return edges, signals, notes
+
+
+def log_errors(text):
+    """The lines of a run's log that fail it: ngspice's and d_cosim's errors, and ignored parameters."""
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
 
 
 def rising_edges(path, threshold):
@@ -326,17 +341,9 @@ def check_case(case, edges, trace):
         if bad:
             fail(f"output {signal} unknown at {bad[0] * 1e6:.3f} us")
 
-    # the sequencer moved: a reading started for each start pulse
-    busy_rise = trace.changes("busy", "1")
-    expected_readings = len(start_times(case))
-    if not busy_rise or not trace.changes("en", "1"):
-        fail("the sequencer never started a reading (busy or en never rose)")
-        return fails, {}
-    if len(busy_rise) != expected_readings:
-        fail(f"{len(busy_rise)} readings started for {expected_readings} start pulses")
-
     # start pulse: exactly the intended number of rising clock edges while start is high
-    cycles = START_CYCLES[case.get("start", "normal")]
+    kind = case.get("start", "normal")
+    cycles = START_CYCLES[kind]
     rises, falls = trace.changes("start", "1"), trace.changes("start", "0")
     if rises and falls:
         first = math.ceil((rises[0] - CLK_FIRST_RISE) / CLK - 1e-6)
@@ -345,6 +352,29 @@ def check_case(case, edges, trace):
             fail(f"start was high for {last - first + 1} clock edges, not {cycles}")
     else:
         fail("no start pulse reached the logic")
+
+    # a start that is not taken: no reading, and the outputs stay as reset left them
+    busy_rise = trace.changes("busy", "1")
+    if not START_TAKEN[kind]:
+        if busy_rise or trace.changes("en", "1"):
+            fail(f"a reading started for a start high at {cycles} clock edge(s)")
+        for flag in FLAGS:
+            got = trace.at(flag, stop)
+            if got != str(case["expect"][flag]):
+                fail(f"{flag} is {got} at the stop time, expected {case['expect'][flag]}")
+        for prefix in ("cs", "cr"):
+            if trace.bus(prefix, stop) != 0:
+                fail(f"counter {prefix} is {trace.bus(prefix, stop)} with no reading")
+        return fails, {"stem": trace.bus("cs", stop), "ref": trace.bus("cr", stop),
+                       "windows": {"stem": [], "ref": []}, "ambiguous": 0}
+
+    # the sequencer moved: a reading started for each start pulse
+    expected_readings = len(start_times(case))
+    if not busy_rise or not trace.changes("en", "1"):
+        fail("the sequencer never started a reading (busy or en never rose)")
+        return fails, {}
+    if len(busy_rise) != expected_readings:
+        fail(f"{len(busy_rise)} readings started for {expected_readings} start pulses")
 
     # reset in the middle of a count
     if "reset_at" in case:
@@ -425,6 +455,36 @@ def check_case(case, edges, trace):
             if due is None or abs(done_rise[0] - due) > 4 * CLK:
                 fail(f"the reading did not end at the {channel} window's {COUNT_TIMEOUT}-clock time-out")
 
+    # a short inside a window: the short lands after that channel's window opened, the watchdog ends the
+    # reading 2^15 clk after the last OSC edge, within SHORT_LIMIT of the short
+    if "short_at" in case:
+        t_short, channel = case["short_at"], case["short_in"]
+        inside = [p for p in readout if p[1] <= t_short < p[2]]
+        if not inside or inside[0][0] != channel:
+            got = inside[0][0] if inside else "no channel"
+            fail(f"the short at {t_short * 1e3:.3f} ms fell in {got}, not in the {channel} channel")
+        else:
+            after = edges_after(edges, inside[0][1] - OUTPUT_DELAY + CLK, inside[0][2])[0]
+            if len(after) <= SKIP or after[SKIP] > t_short:
+                fail(f"the short at {t_short * 1e3:.3f} ms came before the {channel} window opened")
+        if not done_rise:
+            fail("no end of the reading after the short")
+        else:
+            summary["short_to_done_ms"] = (done_rise[0] - t_short) * 1e3
+            if not 0 < done_rise[0] - t_short <= SHORT_LIMIT:
+                fail(f"the reading ended {summary['short_to_done_ms']:.4f} ms after the short, "
+                     f"not within {SHORT_LIMIT * 1e3:g} ms")
+            seen = [e + BRIDGE_DELAY for e in edges if e + BRIDGE_DELAY < done_rise[0] - OUTPUT_DELAY]
+            if not seen:
+                fail("no OSC edge before the end of the reading")
+            else:
+                gap = (done_rise[0] - OUTPUT_DELAY - seen[-1]) / CLK
+                summary["stall_clk"] = gap
+                low, high = STALL_AFTER_EDGE
+                if not low - 1 <= gap <= high + 1:
+                    fail(f"the reading ended {gap:.2f} clk after the last OSC edge, not at the watchdog's "
+                         f"{low} to {high}")
+
     # the reference window landed where the case meant it to
     ref = summary["windows"]["ref"]
     if "ref_landing" in case:
@@ -452,6 +512,10 @@ def load_cases(path=CASES):
         missing = [key for key in required if key not in case]
         if missing or set(case["expect"]) != set(FLAGS):
             raise RunError(f"case {case.get('name', '?')}: missing {missing or 'flags in expect'}")
+        if case.get("start", "normal") not in START_CYCLES:
+            raise RunError(f"case {case['name']}: no start kind {case['start']}")
+        if ("short_at" in case) != (case.get("short_in") in ("stem", "ref")):
+            raise RunError(f"case {case['name']}: short_at needs short_in stem or ref, and the reverse")
     return cases
 
 
@@ -466,6 +530,10 @@ def describe(case, summary, notes):
                          f" ({windows[0][2] / 1e3:.3f} kHz),")
         else:
             parts.append(f"{channel} {summary.get(channel)} counts, no complete window,")
+    if "short_to_done_ms" in summary:
+        parts.append(f"done {summary['short_to_done_ms']:.4f} ms after the short,")
+    if "stall_clk" in summary:
+        parts.append(f"{summary['stall_clk']:.2f} clk after the last OSC edge,")
     parts.append(f"{notes.get('wall_s', 0):.0f} s wall")
     if summary.get("ambiguous"):
         parts.append(f", {summary['ambiguous']} OSC edge(s) within 5 ns of arm's release")

@@ -22,7 +22,7 @@ _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*({_NUMBER})(?:\s|$)")
 _ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such command|undefined parameter|unable to open|could not find|failed!|"
-                    r"too (few|many) parameters", re.I)
+                    r"too (few|many) parameters|unrecognized parameter", re.I)
 
 
 class BenchError(Exception):
@@ -39,6 +39,32 @@ def figures(text):
     return found
 
 
+def log_errors(text):
+    """The lines of an ngspice log that make its run fail: errors, and parameters that it ignored."""
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+def checked_log(text, returncode, name, log):
+    """The figures of an ngspice log, or BenchError if ngspice failed or the log holds an error line."""
+    bad = log_errors(text)
+    if returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {returncode}; {'; '.join(bad[:3])} (see {log})")
+    return figures(text)
+
+
+_UNRECOGNIZED = re.compile(r"unrecognized parameter", re.I)
+
+
+def unrecognized_in_runs(folder):
+    """ngspice's 'unrecognized parameter' lines in every log that a `signoff sim --out folder` run wrote
+    (folder/spec/BENCH/CORNER/*.log), each with its log; BenchError if the run wrote no log."""
+    logs = sorted(Path(folder).glob("spec/**/*.log"))
+    if not logs:
+        raise BenchError(f"no ngspice log under {folder}/spec")
+    return [f"{log}: {line.strip()}" for log in logs
+            for line in log.read_text(errors="replace").splitlines() if _UNRECOGNIZED.search(line)]
+
+
 def ngspice(deck, name, folder):
     """Write deck as folder/name.sp, run ngspice -b on it in folder; return its figures, or raise."""
     folder = Path(folder)
@@ -46,11 +72,7 @@ def ngspice(deck, name, folder):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {done.returncode}; {'; '.join(bad[:3])} (see {log})")
-    return figures(text)
+    return checked_log(log.read_text(errors="replace"), done.returncode, name, log)
 
 
 def need(values, name, where):
@@ -222,6 +244,32 @@ def compare(folder, header, netlist, vdd, params, osdi, stems=STEMS):
     return out
 
 
+def period_errors(periods):
+    """Figure lines of the comparison and its signed worst: the error of the largest magnitude, with its
+    sign. periods: {rstem: (t_transistors, t_model)}."""
+    lines, errors = [], []
+    for rstem, (t_trans, t_model) in periods.items():
+        if not (math.isfinite(t_trans) and math.isfinite(t_model) and t_trans > 0):
+            raise BenchError(f"period at {rstem:g} Ohm: transistors {t_trans}, model {t_model}")
+        err = 100 * (t_model - t_trans) / t_trans
+        tag = f"{rstem / 1e3:g}k"
+        lines += [f"period_transistors_{tag}_us = {t_trans:.7g}", f"period_model_{tag}_us = {t_model:.7g}",
+                  f"period_err_{tag}_pct = {err:.5g}"]
+        errors.append(err)
+    return lines, signed_worst(errors)
+
+
+def signed_worst(errors):
+    """The error of the largest magnitude, with its sign; the first of equal magnitudes."""
+    if not errors:
+        raise BenchError("no error to take the worst of")
+    worst = errors[0]
+    for err in errors[1:]:
+        if abs(err) > abs(worst):
+            worst = err
+    return worst
+
+
 def printable(p):
     """The fitted parameters as figures, in the units their names say."""
     return {"vsph_v": p["vsph"], "vspl_v": p["vspl"], "ksph": p["ksph"], "kspl": p["kspl"],
@@ -242,17 +290,10 @@ def main():
         osdi = compile_model(folder)
         params, _ = fit(folder, header, netlist, vdd)
         periods = compare(folder, header, netlist, vdd, params, osdi)
+        lines, worst = period_errors(periods)
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    lines, worst = [], 0.0
-    for rstem, (t_trans, t_model) in periods.items():
-        err = 100 * (t_model - t_trans) / t_trans
-        tag = f"{rstem / 1e3:g}k"
-        lines += [f"period_transistors_{tag}_us = {t_trans:.7g}", f"period_model_{tag}_us = {t_model:.7g}",
-                  f"period_err_{tag}_pct = {err:.5g}"]
-        if abs(err) > abs(worst):
-            worst = err
     lines += [f"{name} = {value:.7g}" for name, value in printable(params).items()]
     lines.append(f"period_err_pct = {worst:.5g}")
     if not all(math.isfinite(float(line.split("=")[1])) for line in lines):

@@ -36,6 +36,9 @@ def signoff_sim(bench, corner, out, at=()):
         done = subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise model.BenchError(f"{' '.join(cmd)} exited with {done.returncode} (see {log})")
+    bad = model.unrecognized_in_runs(out)
+    if bad:
+        raise model.BenchError(f"{' '.join(cmd)}: {'; '.join(bad[:3])}")
     return log.read_text()
 
 

@@ -13,6 +13,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+
 CONFIG = "signoff/osavia.toml"
 OUT = "build/recorded"
 SCRATCH = f"{OUT}/crossings.toml"
@@ -239,6 +242,14 @@ def check_deck(run):
         run.errors.append("no run deck as asked: " + "; ".join(min(found, key=len)))
 
 
+def ngspice_warnings(run):
+    """A run's ngspice logs must hold no 'unrecognized parameter' line: each one is an error."""
+    try:
+        return model.unrecognized_in_runs(run.folder())
+    except model.BenchError as error:
+        return [str(error)]
+
+
 def execute(run):
     os.makedirs(run.folder(), exist_ok=True)
     log = f"{run.folder()}.log"
@@ -253,6 +264,7 @@ def execute(run):
     run.cpu_s = usage.ru_utime + usage.ru_stime
     text = open(log).read()
     parse_output(run, text)
+    run.errors += ngspice_warnings(run)
     if not any(e.startswith("0 figure lines") for e in run.errors):
         check_deck(run)
     state = "FAILED: " + "; ".join(run.errors) if run.errors else "ok"

@@ -76,6 +76,26 @@ def reading(cnt_stem=6400, cnt_ref=12800, drop_edge=None, flags=None, late_stem=
     return case, edges, signals
 
 
+def shorted(short_after=5e-6, gap_clk=bench.STALL_TIMEOUT + 2.5, stalled_after=30):
+    """A default-mode reading whose reference stalls after its edge stalled_after (STEM shorted
+    short_after past that edge); the watchdog ends it gap_clk clock periods after the last edge."""
+    case, edges, signals = reading()
+    stem_edges, ref_edges = edges[:67], edges[67:67 + stalled_after]
+    edges = stem_edges + ref_edges
+    t_short = ref_edges[-1] + bench.BRIDGE_DELAY + short_after
+    t_end = ref_edges[-1] + bench.BRIDGE_DELAY + gap_clk * CLK + DELAY
+    t_sel = signals["sel"][2][0]
+    for name in ("en", "busy"):
+        signals[name] = signals[name][:2] + [(t_end, "0")]
+    signals["done"] = [(0, "0"), (t_end, "1")]
+    signals["err_timeout"] = [(0, "0"), (t_end, "1")]
+    signals["err_range"] = [(0, "0")]
+    signals.update(bits("cr", [(0, 0), (t_sel + 200e-6, 1000)]))
+    case = dict(case, stop=t_end + 10e-6, counts=["stem"], short_at=t_short, short_in="ref",
+                expect=dict(case["expect"], err_timeout=1))
+    return case, edges, signals
+
+
 def checked(case, edges, signals):
     with tempfile.TemporaryDirectory() as folder:
         trace = bench.Trace(bench.read_vcd(vcd_file(folder, signals)))
@@ -168,6 +188,40 @@ class CheckTest(unittest.TestCase):
         signals["cr5"] = signals["cr5"] + [(case["stop"] - 1e-6, "x")]
         fails = checked(case, edges, signals)[0]
         self.assertTrue(any("unknown" in f for f in fails))
+
+    def test_short_ended_by_the_watchdog_passes(self):
+        fails, summary = checked(*shorted())
+        self.assertEqual(fails, [])
+        self.assertAlmostEqual(summary["stall_clk"], bench.STALL_TIMEOUT + 2.5, delta=1e-6)
+        self.assertAlmostEqual(summary["short_to_done_ms"], (bench.STALL_TIMEOUT + 2.5) * CLK * 1e3 + 0.15e-3
+                               - 5e-3, delta=1e-9)
+
+    def test_short_checks_fail(self):
+        late = checked(*shorted(gap_clk=bench.STALL_TIMEOUT + 6))[0]
+        self.assertTrue(any("after the last OSC edge" in f for f in late))
+        long_after = checked(*shorted(short_after=-40e-6))[0]
+        self.assertTrue(any("not within 3.3 ms" in f for f in long_after))
+        early = checked(*shorted(stalled_after=2, short_after=-15e-6))[0]
+        self.assertTrue(any("before the ref window opened" in f for f in early))
+        case, edges, signals = shorted()
+        self.assertTrue(any("not in the stem channel" in f for f in checked(dict(case, short_in="stem"), edges,
+                                                                              signals)[0]))
+
+    def test_start_not_taken(self):
+        case, edges, signals = reading()
+        signals["start"] = [(0, "0"), (2.0e-6, "1"), (2.1e-6, "0")]
+        for name in bench.OUTPUTS:
+            signals[name] = [(0, "0")]
+        case = dict(case, start="one_cycle", expect=dict(case["expect"], done=0))
+        self.assertEqual(checked(case, [], signals)[0], [])
+        _, _, taken = reading()
+        taken["start"] = signals["start"]
+        fails = checked(case, edges, taken)[0]
+        self.assertTrue(any("a reading started for a start high at 1 clock edge" in f for f in fails))
+
+    def test_unrecognized_parameter_fails_a_run(self):
+        self.assertEqual(bench.log_errors("unrecognized parameter (vt0) - ignored\nrun complete\n"),
+                         ["unrecognized parameter (vt0) - ignored"])
 
     def test_stuck_sequencer_fails(self):
         case, edges, signals = reading()

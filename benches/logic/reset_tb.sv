@@ -72,10 +72,11 @@ module reset_tb;
     repeat (n) #(CLK_NS);
   endtask
 
+  // two clock cycles, the shortest start that is taken
   task automatic start_pulse();
     @(posedge clk);
     #1 start = 1'b1;
-    @(posedge clk);
+    repeat (2) @(posedge clk);
     #1 start = 1'b0;
   endtask
 

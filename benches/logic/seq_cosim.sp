@@ -8,7 +8,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdda 1
 
 * the macro as its model
-.model afe osavia_afe vsph=@VSPH@ vspl=@VSPL@ @MODEL@ tmax=@TMAX@
+.model afe osavia_afe vsph=@VSPH@ vspl=@VSPL@ @MODEL@
 Nafe vdda 0 en_a sel_a ct stem ref osc afe
 
 * off chip
@@ -19,6 +19,11 @@ Cpad_stem stem 0 5p
 Cpad_ref ref 0 5p
 Cpad_ct ct 0 5p
 .ic v(ct)=0
+
+* STEM shorted to VSS from a time the case sets (open otherwise)
+Vshort short_c 0 PWL(@SHORT_PWL@)
+Sshort stem 0 short_c 0 short_switch
+.model short_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * 10 MHz clock, rising edges at 50 ns + k 100 ns
 aclk 0 clk clk10m

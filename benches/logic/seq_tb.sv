@@ -88,6 +88,7 @@ module seq_tb #(
   localparam logic STEM = 1'b1;
   localparam logic REF = 1'b0;
   localparam real LIMIT_MS = 100.0;
+  localparam int STALL_CLK = 1 << 15;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -121,6 +122,10 @@ module seq_tb #(
   int      en_low_short = 0;
   int      sel_falls = 0;
   int      edges_seq = 0, edges_stem = 0, edges_ref = 0;
+  int      busy_rises = 0;
+  realtime start_rise_t = 0.0;
+  realtime busy_rise_t = 0.0;
+  realtime osc_rise_t = 0.0;
 
   always @(posedge en) begin
     if ($realtime - en_fall_t < 200 * CLK_NS - 0.001) en_low_short++;
@@ -136,6 +141,12 @@ module seq_tb #(
   always @(posedge dut.gclk_seq) edges_seq++;
   always @(posedge dut.gclk_stem) edges_stem++;
   always @(posedge dut.gclk_ref) edges_ref++;
+  always @(posedge start) start_rise_t = $realtime;
+  always @(posedge osc) if (en) osc_rise_t = $realtime;
+  always @(posedge busy) begin
+    busy_rises++;
+    busy_rise_t = $realtime;
+  end
 
   // Stimulus
 
@@ -155,12 +166,17 @@ module seq_tb #(
     set_loop(rstem, 100e3, 1.8, 1.2, 0.6, 1e-9);
   endtask
 
-  // one clock cycle of start, clear of both edges
-  task automatic start_pulse();
+  // start high for n clock edges, clear of both edges
+  task automatic start_for(input int n);
     @(posedge clk);
     #1 start = 1'b1;
-    @(posedge clk);
+    repeat (n) @(posedge clk);
     #1 start = 1'b0;
+  endtask
+
+  // the shortest start that is taken: two clock cycles
+  task automatic start_pulse();
+    start_for(2);
   endtask
 
   function automatic real expected(input logic stem);
@@ -184,6 +200,9 @@ module seq_tb #(
     repeat (4) @(posedge clk);
     check(busy && !done && cnt_stem == 0 && cnt_ref == 0 && !err_timeout && !err_range,
           {name, ": start taken, outputs cleared"});
+    check(busy_rise_t - start_rise_t > 3 * CLK_NS && busy_rise_t - start_rise_t <= 4 * CLK_NS,
+          $sformatf("%s: busy rose %0.1f clk after start", name,
+                    (busy_rise_t - start_rise_t) / CLK_NS));
     stem0 = edges_stem;
     ref0 = edges_ref;
 
@@ -338,8 +357,27 @@ module seq_tb #(
         afe.rstem = 1e15;
       end
     join
-    check(en_high_ns > 524288 * CLK_NS && en_high_ns < 560000 * CLK_NS,
-          $sformatf("stem opens in its window: EN high %0.0f clk", en_high_ns / CLK_NS));
+    check(en_fall_t - osc_rise_t > (STALL_CLK + 2) * CLK_NS - 0.001
+          && en_fall_t - osc_rise_t <= (STALL_CLK + 3) * CLK_NS + 0.001,
+          $sformatf("stem opens in its window: watchdog %0.2f clk after the last OSC edge",
+                    (en_fall_t - osc_rise_t) / CLK_NS));
+    $display("stem opens in its window: done %0.2f clk after the last OSC edge", (en_fall_t - osc_rise_t) / CLK_NS);
+
+    // the reference opens in its window: the watchdog names the reference
+    nominal(47e3);
+    fork
+      reading("reference opens in its window", 1, 0, REF, BLOCKS == 1, 0);
+      begin
+        `WAIT_UNTIL(dut.state == 3'd5, LIMIT_MS * 1e6)
+        repeat (100) @(posedge clk);
+        afe.rref = 1e15;
+      end
+    join
+    check(en_fall_t - osc_rise_t > (STALL_CLK + 2) * CLK_NS - 0.001
+          && en_fall_t - osc_rise_t <= (STALL_CLK + 3) * CLK_NS + 0.001,
+          $sformatf("reference opens in its window: watchdog %0.2f clk after the last OSC edge",
+                    (en_fall_t - osc_rise_t) / CLK_NS));
+    $display("reference opens in its window: done %0.2f clk after the last OSC edge", (en_fall_t - osc_rise_t) / CLK_NS);
 
     // saturation: counter forced near full scale during the stem window
     nominal(47e3);
@@ -381,6 +419,55 @@ module seq_tb #(
     check(!busy && done, "start while busy: no second reading");
     reading("10k back-to-back", 0, 0, STEM, 1, 1);
     check(en_low_short == 0, $sformatf("EN low under 200 clk before %0d readings", en_low_short));
+
+    // start held high through reset is no start; a start seen at one clock edge is none either
+    begin
+      int rises0;
+      rises0 = busy_rises;
+      @(posedge clk);
+      #3 start = 1'b1;
+      #20 rst_n = 1'b0;
+      repeat (5) @(posedge clk);
+      #7 rst_n = 1'b1;
+      repeat (100) @(posedge clk);
+      check(busy_rises == rises0 && !busy && !en, "start held through reset: no reading");
+      #1 start = 1'b0;
+      repeat (100) @(posedge clk);
+      check(busy_rises == rises0 && !busy && !en, "start held through reset: none when it falls");
+      start_for(1);
+      repeat (100) @(posedge clk);
+      check(busy_rises == rises0 && !busy && !en, "one-clock start: not taken");
+    end
+    nominal(10e3);
+    reading("10k, two-clock start after reset", 0, 0, STEM, 1, 1);
+
+    // unreachable state codes: both flags and back to IDLE, in a reading and while idle
+    nominal(47e3);
+    fork
+      reading("state 6 forced in the stem window", 1, 1, REF, 0, 0);
+      begin
+        `WAIT_UNTIL(dut.state == 3'd3, LIMIT_MS * 1e6)
+        repeat (10) @(posedge clk);
+        #1 force dut.state = 3'd6;
+        #1 release dut.state;
+      end
+    join
+    check(dut.state == 3'd0, "state 6 forced in the stem window: back to IDLE");
+    begin
+      int rises0;
+      rises0 = busy_rises;
+      repeat (10) @(posedge clk);
+      #1 force dut.state = 3'd7;
+      #1 release dut.state;
+      repeat (5) @(posedge clk);
+      check(dut.state == 3'd0 && !busy && !en && done && err_timeout && err_range && !err_chan
+            && busy_rises == rises0,
+            $sformatf("state 7 forced while idle: state %0d, done %0d, flags %0d%0d%0d", dut.state,
+                      done, err_timeout, err_range, err_chan));
+      idle_holds("state 7 forced while idle");
+    end
+    nominal(10e3);
+    reading("10k after a forced state", 0, 0, STEM, 1, 1);
 
     $display("checks run: %0d", checks);
     $display("digital_failures = %0d", failures);

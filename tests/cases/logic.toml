@@ -5,7 +5,10 @@
 #   vdd, vsph, vspl (V), c0 (F), rstem, rref (Ohm): the board and the model's thresholds
 #   model: other model parameters; every one not named keeps model/osavia_afe.va's default
 #   interleave: 1 compiles the RTL with INTERLEAVE = 1
-#   start: "normal" (three clock cycles) or "one_cycle"; reset_at: rst_n pulsed low for 1 us there (s)
+#   start: "normal" (three clock cycles), "two_cycle" or "one_cycle" (not taken: no reading);
+#     reset_at: rst_n pulsed low for 1 us there (s)
+#   short_at, short_in: STEM switched to VSS through 1 Ohm at that time (s), inside that channel's
+#     counting window ("stem" or "ref"); the watchdog must end the reading within 3.3 ms of it
 #   stop: the fixed simulated stop time (s), about 5% past the expected end of the reading
 #   tmax: the largest time step (s), 100 ns unless set
 #   expect: the flags at the stop time; counts: channels whose every window is checked against OSC
@@ -293,8 +296,22 @@ counts = ["stem", "ref"]
 expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
 
 [[case]]
+name = "start_two_cycle"
+why = "start high for two clock cycles (two rising clk edges), the shortest start, is taken"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+start = "two_cycle"
+stop = 11.2e-3
+counts = ["stem", "ref"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+[[case]]
 name = "start_one_cycle"
-why = "start high for one clock cycle (one rising clk edge) is taken"
+why = "start high for one clock cycle (one rising clk edge) is not taken: no reading"
 vdd = 1.8
 vsph = 1.2005
 vspl = 0.5930
@@ -302,9 +319,44 @@ c0 = 1e-9
 rstem = 10e3
 rref = 100e3
 start = "one_cycle"
-stop = 11.2e-3
-counts = ["stem", "ref"]
-expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+stop = 0.3e-3
+counts = []
+expect = { done = 0, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+# STEM shorted to VSS inside a window. In the stem window CT decays through Rstem and OSC stops
+# high; in the reference window CT is held near VDD Rstem/(Rstem + Rref), 0.16 V at 10 kOhm, below
+# VSPL, so the reference stalls too and the watchdog names the reference. 10 kOhm keeps the last
+# OSC edge after the short within a few microseconds of it.
+
+[[case]]
+name = "short_stem_window"
+why = "STEM to VSS inside the stem window, default mode: err_timeout naming the stem within 3.3 ms"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+short_at = 0.5e-3
+short_in = "stem"
+stop = 3.95e-3
+counts = []
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 1 }
+
+[[case]]
+name = "short_ref_window"
+why = "STEM to VSS inside the reference window, default mode: the reference stalls, err_timeout names it within 3.3 ms"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+short_at = 5e-3
+short_in = "ref"
+stop = 8.45e-3
+counts = ["stem"]
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 0 }
 
 [[case]]
 name = "interleave_10k"
@@ -333,3 +385,38 @@ interleave = 1
 stop = 39.5e-3
 counts = ["stem", "ref"]
 expect = { done = 1, busy = 0, en = 0, err_timeout = 0, err_range = 0, err_chan = 0 }
+
+# The interleaved mode's windows at 10 kOhm and tt thresholds (case interleave_10k, the run's VCD and OSC
+# edges): the fourth stem window from 5.214 to 5.328 ms, the third reference window from 4.035 to 5.171 ms.
+
+[[case]]
+name = "short_stem_window_interleave"
+why = "STEM to VSS inside the fourth stem window, INTERLEAVE = 1: err_timeout naming the stem within 3.3 ms"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+interleave = 1
+short_at = 5.27e-3
+short_in = "stem"
+stop = 8.72e-3
+counts = []
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 1 }
+
+[[case]]
+name = "short_ref_window_interleave"
+why = "STEM to VSS inside the third reference window, INTERLEAVE = 1: the reference stalls, err_timeout names it within 3.3 ms"
+vdd = 1.8
+vsph = 1.2005
+vspl = 0.5930
+c0 = 1e-9
+rstem = 10e3
+rref = 100e3
+interleave = 1
+short_at = 4.6e-3
+short_in = "ref"
+stop = 8.05e-3
+counts = []
+expect = { done = 1, busy = 0, en = 0, err_timeout = 1, err_range = 0, err_chan = 0 }
