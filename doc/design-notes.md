@@ -294,6 +294,21 @@ signoff/osavia.toml BENCH --corner C`).
   report_power crash (signal 11), so the flow gives only its vectorless figure, which takes every
   clock as running (an upper bound for a reading, and no idle figure).
 
+- **An ignored model parameter passed the logic bench.** The bench's deck set `tmax=` on the
+  model card, which the Verilog-A model has no parameter for; ngspice printed "unrecognized
+  parameter (tmax) - ignored" on every run and exited 0. Cause: no script read that warning. Fix:
+  the parameter is gone (the step bound stays in the `tran` line), and every script that reads an
+  ngspice log now fails on the warning (tests/test_run_logs.py).
+- **An upset state stuck while idle.** The state register's clock gate opened only with busy or a
+  start, so a state code upset while idle stayed until the next start. Fix: the gate also opens in
+  any state other than IDLE, and an unreachable code ends with err_timeout and err_range together.
+- **Icarus would not force a code onto an enum state.** The testbench's forced-state case could not
+  put 6 or 7 on the enum-typed register, even through a cast. Fix: a plain 3-bit register with
+  localparam codes, marked (* fsm_encoding = "none" *) for synthesis.
+- **A one-clk start and a start held through reset.** The start detector took a rising edge seen
+  at one clk edge, and took a start held high through reset as an edge at the reset's release.
+  Fix: reset fills the start history with ones, and a start is two high samples after a low one.
+
 ## The Verilog-A model
 
 The failures met while building the model and its bench (a crowbarring drive, step-dependent periods,
