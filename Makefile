@@ -1,14 +1,4 @@
-# Osavia: make targets. Needs the sign-off command `signoff`, ngspice, Magic, OpenVAF, Icarus, Yosys
-# and OpenROAD with the stock flow in FLOW_HOME on PATH, and the SKY130 kit under PDK_ROOT (README.md).
-#   make run     the main job: the whole circuit at the typical corner (periods and ratio error)
-#   make check   builds what there is from source, runs `signoff run` whole on each configuration
-#                in signoff/, prints signoff/pending; fails on SIGNOFF FAIL or ERROR
-#   make sim BENCH=name CORNER=tt    one bench at one corner, while designing
-#   make layout  draws osavia_afe into build/osavia_afe.gds (Magic, from layout/osavia_afe.tcl)
-#   make jitter-tran, make recorded   the recorded runs outside CI (doc/design_review.rst)
-#   make model-records   the long records on the Verilog-A model (doc/model.md)
-#   make flow    the sequencer through the stock OpenROAD flow, by hand (build/flow)
-#   make datasheet-data   the transistor runs behind the datasheet's plots (scripts/datasheet_plots.py)
+# Osavia front end: build, benches and sign-off (tools and kit: README.md)
 
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -28,67 +28,34 @@ project's root.
 
 | port | direction | level | meaning |
 |---|---|---|---|
-| VDD, VSS | supply | 1.71..1.89 V | the macro's own analog supply pin, not shared with the sequencer's logic rail (R5) |
+| VDD, VSS | supply | 1.71..1.89 V | the macro's own analog supply pin, not shared with the sequencer's logic rail |
 | EN | in | logic | 1 runs the oscillator; 0 powers it down (header off) and discharges CT |
 | SEL | in | logic | 1 drives the stem (STEM), 0 the reference (REF) |
 | OSC | out | logic on VDD | in phase with the drive; its rising edge starts a charging half; high while EN = 0 |
 | STEM, REF | out | 0..VDD | drive pads to the stem electrode and to Rref; direct analog pads, metal for 25 mA |
 | CT | in | 0..VDD | timing node: C0, the stem's return and Rref's return |
 
-Macro: 98.5 x 310.4 um (30,552 um2), one flat cell drawn in Magic from the kit's device
+Macro: 98.5 x 310.2 um (30,552 um2), one flat cell drawn in Magic from the kit's device
 generators, DRC and LVS clean (`signoff run signoff/osavia_afe.toml`).
 
 ![Layout of osavia_afe](osavia_afe_layout.png)
 
 ## Electrical characteristics
 
-Every row of the specification, the project's own rows for block budgets and review cases, and
-the drawn macro's row, from CI's run of `make check` on a fresh clone (`bash .ci/run`, 2026-12-25, commit 583e2ff; an
-earlier run on commit 02254d8 gave the same figures): `signoff
-run signoff/osavia.toml` ended SIGNOFF PASS, and `signoff run signoff/osavia_afe.toml` SIGNOFF PASS.
-"Worst" is the figure nearest its limit over the corners in "where" (tt: 1.8 V, 27 C; ss_cold: ss,
-1.71 V, -20 C; ff_hot: ff, 1.89 V, 70 C). The logic and flow rows run once (the flow times the routed
-sequencer at its own slow and fast Liberty corners, below). The model row compares the model's loop
-with the extracted macro's at 10, 100 and 200 kOhm, with the model fitted from the leaves' block
-benches on their schematics at the same corner. ratio_mismatch draws its 30 samples on the extraction,
-where the specification asks for the schematic. The 200 kOhm power is a stretch target, missed, and
-the jitter row is an estimate from .noise (doc/design_review.rst). The first eleven rows and the
-model, logic and flow rows are the specification's; the rest are the project's own.
+Every row of the specification, the project's own rows for block budgets and review cases
+(marked "(project)"), and the drawn macro's row. "Worst" is the figure nearest its limit over the
+corners in "where": tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, kit resistors and capacitors
+high) and ff_hot (ff, 1.89 V, 70 C, low). The logic rows run the RTL in Icarus, where no analog
+corner applies; the flow rows time the routed sequencer at the stock flow's slow and fast Liberty
+corners (below). The whole bench runs one default reading of the sequencer's RTL around the
+extracted macro and takes the ratio of its counts. The model row compares the model's loop with
+the extracted macro's at 10, 100 and 200 kOhm, with the model fitted from the leaves' block
+benches on their schematics at the same corner. ratio_mismatch draws its 30 samples on the
+extraction, where the specification asks for the schematic. The 200 kOhm power is a stretch
+target, missed, and the jitter row is an estimate from .noise (doc/design_review.rst).
 
-| row | parameter | limit | worst | unit | where | status | from | run |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.12305 | % | tt | met | extraction | CI: signoff run signoff/osavia.toml, bench whole |
-| function | Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.26108 | % | ss_cold | met | extraction | CI: signoff run signoff/osavia.toml, bench whole |
-| ratio_10k | Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7517 | % | ss_cold rstem=10000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
-| ratio_200k | Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16911 | % | ss_cold rstem=200000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
-| ratio_mismatch | Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.010707 | % | tt rstem=10000.0, sigma of 30 samples | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
-| duty | Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
-| jitter | Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024575 | % | ss_cold | met | extraction | CI: signoff run signoff/osavia.toml, bench jitter |
-| startup | First oscillation edge after enable at 200 kOhm | at most 400 | 222.26 | us | tt | met | extraction | CI: signoff run signoff/osavia.toml, bench startup |
-| power_10k | Supply power with the stem at 10 kOhm | at most 180 | 104.14 | uW | tt rstem=10000.0 | met | extraction | CI: signoff run signoff/osavia.toml, bench power |
-| power_200k | Supply power with the stem at 200 kOhm (stretch) | at most 15 | 29.258 | uW | tt rstem=200000.0 | missed (stretch) | extraction | CI: signoff run signoff/osavia.toml, bench power |
-| off_current | Disabled supply current | at most 100 | 0.1035 | nA | ff_hot | met | extraction | CI: signoff run signoff/osavia.toml, bench idle |
-| model | Verilog-A model period against the transistors, same corner | at least -2, at most 2 | -0.20494 | % | ss_cold | met | model against the extracted macro (model fitted from the leaves' schematics) | CI: signoff run signoff/osavia.toml, bench model |
-| logic_bench | Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus around the model | CI: signoff run signoff/osavia.toml, bench logic |
-| logic_reset | Sequencer reset test: outputs unknown after reset | at most 0 | 0 |  | tt | met | RTL in Icarus | CI: signoff run signoff/osavia.toml, bench logic |
-| flow_setup | Sequencer worst setup slack, slow and fast, 5% derate | at least 0 | 45.58 | ns | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
-| flow_hold | Sequencer worst hold slack, slow and fast, 5% derate | at least 0 | 0.097007 | ns | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
-| flow_route | Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 | 0 |  | tt | met | flow (routed sequencer) | CI: signoff run signoff/osavia.toml, bench flow |
-| hdr_ron | Header on-resistance, VDD to VDDI | at most 30 | 24.565 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
-| hdr_leak | Header leakage with the full supply across, EN low | at most 60 | 0.043535 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
-| hdr_discharge | CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.78047 | us | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench hdr |
-| sw_ron_n | Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.665 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
-| sw_ron_p | Switch PMOS on-resistance passing VDD, each gate | at most 35 | 23.412 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
-| sw_leak_p | Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.017211 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
-| sw_leak_n | Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.0066911 | nA | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench sw |
-| drv_rout | Driver output resistance, up and down | at most 35 | 25.018 | Ohm | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench drv |
-| trig_hyst | Trigger hysteresis VSPH - VSPL (review R3) | at least 0.45 | 0.56958 | V | ff_hot | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
-| trig_vsph | Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
-| trig_vsph_frac | Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
-| trig_vspl | Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met | schematic | CI: signoff run signoff/osavia.toml, bench trig |
-| ratio_200k_logic_low | Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.060483 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extraction | CI: signoff run signoff/osavia.toml, bench ratio |
-| logic_digital | Sequencer digital readings with an ideal oscillator: failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus | CI: signoff run signoff/osavia.toml, bench logic |
-| vddi_dip | VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem (review J2) | at most 120 | 66.688 | mV | ff_hot | met | extraction | CI: signoff run signoff/osavia_afe.toml, bench vddi_dip |
+<!-- results table: begin -->
+<!-- results table: end -->
 
 ## osavia_seq: ports and timing
 
@@ -99,10 +66,10 @@ in full.
 |---|---|---|---|
 | clk | in | 1 | count clock, 10 MHz, free-running |
 | rst_n | in | 1 | reset, active low; asserts asynchronously, released through two flops |
-| start | in | 1 | a rising edge starts a reading; high for at least one clk period; ignored while busy |
+| start | in | 1 | a rising edge after the reset's release starts a reading; high for at least two clk periods; ignored while busy |
 | osc | in | 1 | OSC of osavia_afe |
 | en, sel | out | 1 each | EN and SEL of osavia_afe |
-| busy | out | 1 | high from the start taken to the end of the reading |
+| busy | out | 1 | high from the start taken (3 to 4 clk after start rises) to the end of the reading |
 | done | out | 1 | high from the end of a reading to the next start taken |
 | cnt_stem, cnt_ref | out | 20 each | clk cycles over 64 periods of each channel (887 counts a kOhm at the nominal period) |
 | err_timeout | out | 1 | the reading ended on a timeout |
@@ -122,7 +89,8 @@ Timing of a reading (default mode):
 
 EN is high for 10.2 ms at 10 kOhm and 13.7 ms at 47 kOhm (digital bench, nominal thresholds). A
 count is within one count of 64 T / 100 ns for an OSC period T. The parameter INTERLEAVE = 1 runs
-8 blocks of 8 stem and 8 reference periods instead (review R9), each half with its own skip.
+8 blocks of 8 stem and 8 reference periods instead, each half with its own skip, so that a slow
+supply drift becomes common to both channels.
 
 | error | flag | err_chan |
 |---|---|---|
@@ -130,8 +98,12 @@ count is within one count of 64 T / 100 ns for an OSC period T. The parameter IN
 | no window end within 2^19 clk (stem above about 590 kOhm) | err_timeout | that channel |
 | stem count below 887 (1 kOhm, a shorted stem) or saturated | err_range | 1 |
 | reference count outside 57,655..164,095 (0.65..1.85 of 88,700) | err_range | 0 |
+| OSC stopped inside a channel: no change of the period counter's lowest bit for 2^15 clk (3.28 ms), EN high | err_timeout | the channel in use |
+| an unreachable state code (6 or 7) | err_timeout and err_range | 0 |
 
-Every error ends the reading with EN = 0, done = 1, busy = 0. Idle registers are clock-gated.
+Every error ends the reading with EN = 0, done = 1, busy = 0, and the sequencer returns to idle.
+A start held high through reset, or seen at one clk edge only, is not taken. Idle registers are
+clock-gated.
 
 Sequencer implementation (bench flow: `python3 flow/run.py` through the kit's stock OpenROAD
 flow on sky130hd, 10 MHz, a 5 % derate; figures of the routed block from CI's run of bench flow on 2026-12-25, the same as
@@ -183,41 +155,103 @@ show dielectric absorption, which does not cancel between the channels: use C0G.
 **Rref.** 100 kOhm, 0.1 % thin film with a low temperature coefficient, between REF and CT. The
 reading is Rstem = Rref * cnt_stem / cnt_ref, so Rref's tolerance and drift add directly to the
 3 % of the ratio. The sequencer flags a reference count outside 57,655..164,095 (err_range, err_chan
-= 0): an Rref that is open, shorted or far off its value.
+= 0): an Rref that is open, shorted or far off its value. That window is set from the allowed
+spread (doc/sequencer.md): at its slow extreme (1.71 V, VSPH 1.35 V and VSPL 0.45 V, C0 +5 %,
+Rref +1 %) the threshold formula gives 1.799 times the nominal period, 159,560 counts. The
+extracted loop at ss_cold runs 1.17 % longer than the formula at its own switching points
+(reference period 149.42 us against 147.69 us from VSPH 1.1339 V and VSPL 0.5303 V; recorded run
+R25's run without Cx and rows trig_vsph and trig_vspl), so a part at that extreme would read about
+161,430 counts, 1.6 % inside 164,095. Place Rref at the far end of a lead identical to the stem's
+(below, capacitance across the stem).
 
-**Pads and their resistance (R4).** STEM, REF and CT are direct analog pads with no series resistor;
-the drive path inside the macro stays under 100 Ohm at ss_cold (73 Ohm up, 37 Ohm down in the
-model's fit from the block benches). Series resistance outside the macro that
-is equal on STEM and REF adds about R (1/Rstem - 1/Rref) to the ratio error: 0.009 points per Ohm at
-10 kOhm. The extracted macro reads 1.75 % at 10 kOhm at ss_cold, so up to 100 Ohm of pad and route
-resistance keeps that corner inside 3 % by this estimate (2.7 %); keep each route under 20 Ohm and the
-two matched. The kit's GPIO analog path (about 150 Ohm) does not fit: with 150 Ohm on STEM and REF
-the recorded run R4 read +1.32..1.39 points at 10 kOhm and 3.13 % at ss_cold (schematic, first
-trigger; `make recorded`, doc/design_review.rst).
+**Pads.** STEM, REF and CT are direct analog pads: no series resistor, and one small diode pair
+to VDD and VSS on each. The macro assumes the kit's sky130_ef_io__analog_minesd_pad, a metal 5
+strap from pad to core with one pw2nd diode to VSS and one pd2nw diode to VDD of 50 um2 each; its
+pd2nw diode goes to the macro's own VDD. Every system bench models that pair in the board
+(benches/board.inc) with the kit's ESD diode models of the same area and edge (50 um2, 104 um), so
+their capacitance and their leakage at 70 C are in every system row.
 
-**Leads (R10).** The unselected lead's capacitance loads CT through its resistor, so capacitance
-on STEM beyond REF's moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
+| pin | pad | series resistance | clamp | clamp pair's capacitance | clamp leakage, 70 C |
+|---|---|---|---|---|---|
+| STEM, REF, CT | sky130_ef_io__analog_minesd_pad | metal 5 strap, under 0.01 Ohm | pw2nd to VSS, pd2nw to VDD, 50 um2 each | 0.11 to 0.14 pF at 0.6 and 1.2 V | about 20 pA a diode reverse-biased (ff_hot) |
+
+The clamps' figures are from operating-point and AC runs of the board's diodes (ff_hot, tt and
+ss_cold); with them the disabled current reads about 0.16 nA at ff_hot against 0.10 nA without,
+the pd2nw diodes' leakage to VDD. The kit's GPIO analog path does not fit: with 150 Ohm in series
+on STEM and REF the recorded run R4 read 3.13 % at 10 kOhm at ss_cold (schematic, first trigger;
+doc/design_review.rst).
+
+**Floating EN.** EN has an internal keeper, a weak NMOS from EN to VSS gated by the EN
+inverter's output. A released EN pin, or EN whose buffer's rail is switched off after a reading,
+stays low and keeps VDDI off: VDDI reads 2 uV with 1 uA of board leakage from VDD into the pin
+(row hdr_en_float, every corner). Driven high, EN carries about 2 pA (row hdr_keeper); a driver
+raising EN meets about 5 uA until the inverter flips. SEL acts only while EN is high.
+
+**Board budget.** The ratio's 3 % holds on a board that keeps the rules of this table. Each term
+is the largest magnitude that its rule allows, at the corner where the macro's own error is
+largest, and the terms are added with no sign taken for granted.
+
+| term | board rule | 10 kOhm | 200 kOhm | from |
+|---|---|---|---|---|
+| the macro on the board (5 pF pads, clamps, 1 Ohm supply path), extracted | | 1.75 % (ss_cold) | 0.17 % (ss_cold) | rows ratio_10k, ratio_200k |
+| pad and route resistance | each of STEM and REF under 20 Ohm | 0.20 % | 0.02 % | R/Rstem and R/Rref |
+| lead capacitance to ground | STEM and REF leads matched within 3 pF | 0.29 % | 0.29 % | -0.086 to -0.095 %/pF, recorded run R10 |
+| capacitance across the stem | Rref on a lead identical to the stem's; leads matched within 2 pF | 0.23 % | 0.23 % | -0.116 %/pF, recorded run R25 |
+| supply change within a reading | VDD within 20 mV from the stem's window to the reference's | 0.18 % | 0.18 % | 0.009 %/mV at ss_cold (model), 0.0014 to 0.0019 %/mV at tt (recorded run R9) |
+| supply noise | under 1 mV rms on VDD up to 3 MHz | 0.05 % | 0.05 % | VSPH follows VDD at about 0.6 V/V: 0.6 mV rms at the threshold against the trigger's own 0.1 mV (jitter row), 0.13 % period jitter, 0.016 % rms over 64 periods, three sigma |
+| switch leakage beyond the extracted corners | | 0.00 % | 0.06 % | the NMOS gate's 10 nA limit, -(Rstem - Rref) I / (2 x 0.9 V); 0.77 nA was seen at the crossing ff, 1.71 V, 70 C, where row sw_leak_n reads 0.0067 nA at ff_hot |
+| count quantisation | one count a channel | 0.01 % | 0.00 % | 1/cnt_stem + 1/cnt_ref |
+| sum | | 2.71 % | 1.00 % | at most 3 % |
+
+Rref's own tolerance and drift add to the reading directly and stand outside this budget.
+
+**Capacitance across the stem.** A capacitance Cx between the STEM and CT leads steps CT by
+VDD Cx/(C0 + Cx) at each drive edge, which shortens the stem's period by about 1.16 Cx/C0 at these
+thresholds: -0.116 % per pF with C0 = 1 nF. The reference channel sees no such term unless its own
+leads carry the same capacitance. So place Rref at the far end of a lead identical to the stem's
+(the same cable, the same length, laid beside it) with its return on the CT lead: the leads'
+capacitance then appears on both channels and cancels, and only the difference stays in the
+budget above. A capacitance of the stem itself reads as a lower resistance by the same
+sensitivity. Recorded run R25 (extracted, 47 kOhm, `python3 scripts/recorded.py R25`,
+doc/design_review.rst):
+
+<!-- R25 table -->
+
+**Leads.** The unselected lead's capacitance loads CT through its resistor, so capacitance on
+STEM beyond REF's moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
 `make model-records`; the recorded transistor run R10 read -0.086..-0.095 %/pF on the schematic).
 Match the STEM and REF leads within 3 pF (0.3 % at most); a 30 pF unmatched cable costs 2.6 to
 2.9 %.
 
-**Shorted or open stem (R7, R8).** With STEM tied to CT the loop runs at 4.4 MHz (ss_cold) to
-9.4 MHz (ff_hot) and the macro draws 3.1..5.2 mA mean and 6.3..10.5 mA peak; with STEM tied to VSS
-the loop stops and draws a steady 8.6..14.1 mA (recorded run R7, schematic, first trigger). The
-drive path's metal carries 25 mA. The sequencer ends such a reading at once: a shorted stem counts
-far below 887 and raises err_range on the stem (logic bench, shorted reference at 2 to 16 MHz); a
-stopped loop meets the skip timeout (3.28 ms) and raises err_timeout on the stem. So a short lasts
-one reading at most, under 5 ms.
+**Shorted or open stem.** With STEM tied to CT the loop runs at 4.4 MHz (ss_cold) to 9.4 MHz
+(ff_hot) and the macro draws 3.1..5.2 mA mean and 6.3..10.5 mA peak; with STEM tied to VSS the
+loop stops and draws a steady 8.6..14.1 mA (recorded run R7, schematic, first trigger). The drive
+path's metal carries 25 mA. The sequencer ends each such reading:
 
-**Supply within a reading (R9).** The thresholds follow the supply by 0.60..0.65 V/V (VSPH) and
+- STEM tied to CT: the stem's count falls far below 887, and the reading ends on err_range naming
+  the stem (logic bench, a shorted loop at 2 to 16 MHz).
+- STEM shorted to VSS inside the stem's window: OSC stops, and the watchdog ends the reading
+  2^15 clk (3.28 ms) after the last OSC edge with err_timeout naming the stem.
+- STEM shorted to VSS inside the reference's window: the stem lead pulls CT towards VSS through
+  the stem, so CT cannot rise past VDD Rstem/(Rstem + Rref) (0.58 V at 47 kOhm), below VSPH; the
+  reference stalls too, and the watchdog ends the reading with err_timeout naming the reference.
+  An err_timeout on the reference therefore does not prove a faulty Rref: a shorted stem lead
+  reads the same.
+- An open stem or Rref stops the loop; the reading ends with err_timeout naming that channel.
+
+In the logic bench around the model, a short to VSS ended the reading 3.23 to 3.28 ms after it
+began, in the default and the interleaved mode, in either window (doc/sequencer.md). So a short
+draws its current for 3.3 ms at most, and the next reading starts only when the host asks.
+
+**Supply within a reading.** The thresholds follow the supply by 0.60..0.65 V/V (VSPH) and
 0.25..0.30 V/V (VSPL) against 0.67 and 0.33 for ratiometric thresholds, so a change of VDD between
 the stem's and the reference's window moves the ratio: 0.0018 % per mV at tt, 0.009 % per mV at
 ss_cold and 0.0005 % per mV at ff_hot (model, 10 mV step in both channel orders,
 `make model-records`); the recorded transistor run R9 read 0.0014..0.0019 %/mV. Hold VDD within
-50 mV over a reading for 0.5 % at most at every corner, or use the interleaved mode (INTERLEAVE = 1),
-whose 8 alternating blocks turn a slow drift into a common error. Keep the macro's VDD pin its own
-(R5): a 10 MHz clock-synchronous current of 4 mA peaks through a shared 1 nH package inductance gave
-22 mV of ripple and moved the ratio by 0.006 points at 10 kOhm (schematic, tt).
+20 mV over a reading (the board budget), or use the interleaved mode (INTERLEAVE = 1), whose 8
+alternating blocks turn a slow drift into a common error. Keep the macro's VDD pin its own: a
+10 MHz clock-synchronous current of 4 mA peaks through a shared 1 nH package inductance gave 22 mV
+of ripple and moved the ratio by 0.006 points at 10 kOhm (schematic, tt, recorded run R5).
 
 **Energy of one reading.** A reading keeps EN high for about 67 periods of each channel (the
 start-up period, two skipped, 64 counted), here with the extracted macro's periods at tt (14.3 us at
