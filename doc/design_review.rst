@@ -498,6 +498,30 @@ no-fault run is ``--at tie=0 --at tset=30e-6 --at twin=120e-6``.
 - **R10.** 30 pF more on STEM moves the ratio by -2.84 and -2.59 points at tt (-0.086..-0.095 %/pF),
   as estimated. The datasheet will ask for STEM and REF leads matched within 3 pF.
 
+Capacitance across the stem (R25)
+---------------------------------
+
+``python3 scripts/recorded.py R25`` ran bench rec_cx (benches/rec_cx.sp: the board of every system
+bench with a capacitor from STEM to CT, 47 kOhm, 16 periods of each channel) on the extraction of
+the macro with its guard rings and the board with its pad clamps, on 2026-12-26: 8 runs, 10.2
+CPU-minutes. Each run stands beside the same deck with ``--at c_across=0``. Commands are
+``signoff sim signoff/osavia.toml rec_cx --corner C --samples 0 -j 1 --at c_across=X``.
+
+==========  =======  ===============  ===============  ==============  ========
+c_across    corner   err_pct          without          shift           per pF
+==========  =======  ===============  ===============  ==============  ========
+10 pF       tt       -1.0214 %        0.1033 %         -1.125 points   -0.1125
+22 pF       tt       -2.4085 %        0.1033 %         -2.512 points   -0.1142
+47 pF       tt       -5.4422 %        0.1033 %         -5.546 points   -0.1180
+22 pF       ss_cold  -1.9452 %        0.2848 %         -2.230 points   -0.1014
+22 pF       ff_hot   -3.1867 %        0.0688 %         -3.256 points   -0.1480
+==========  =======  ===============  ===============  ==============  ========
+
+At tt the shift follows the analysis (-1.16 Cx/C0, -0.116 %/pF) within 3 %. It is smaller at
+ss_cold (1.71 V) and larger at ff_hot (1.89 V), where the step VDD Cx/(C0 + Cx) is larger and the
+thresholds sit lower. The datasheet's board budget takes 0.15 %/pF on a 2 pF difference between
+the stem's lead and Rref's identical lead.
+
 Crossings
 ---------
 

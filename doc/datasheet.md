@@ -188,20 +188,20 @@ stays low and keeps VDDI off: VDDI reads 2 uV with 1 uA of board leakage from VD
 raising EN meets about 5 uA until the inverter flips. SEL acts only while EN is high.
 
 **Board budget.** The ratio's 3 % holds on a board that keeps the rules of this table. Each term
-is the largest magnitude that its rule allows, at the corner where the macro's own error is
-largest, and the terms are added with no sign taken for granted.
+is the largest magnitude that its rule allows at any corner, and the terms are added with no sign
+taken for granted.
 
 | term | board rule | 10 kOhm | 200 kOhm | from |
 |---|---|---|---|---|
 | the macro on the board (5 pF pads, clamps, 1 Ohm supply path), extracted | | 1.75 % (ss_cold) | 0.17 % (ss_cold) | rows ratio_10k, ratio_200k |
 | pad and route resistance | each of STEM and REF under 20 Ohm | 0.20 % | 0.02 % | R/Rstem and R/Rref |
 | lead capacitance to ground | STEM and REF leads matched within 3 pF | 0.29 % | 0.29 % | -0.086 to -0.095 %/pF, recorded run R10 |
-| capacitance across the stem | Rref on a lead identical to the stem's; leads matched within 2 pF | 0.23 % | 0.23 % | -0.116 %/pF, recorded run R25 |
+| capacitance across the stem | Rref on a lead identical to the stem's; leads matched within 2 pF | 0.30 % | 0.30 % | -0.10 to -0.15 %/pF (ss_cold to ff_hot), recorded run R25 |
 | supply change within a reading | VDD within 20 mV from the stem's window to the reference's | 0.18 % | 0.18 % | 0.009 %/mV at ss_cold (model), 0.0014 to 0.0019 %/mV at tt (recorded run R9) |
 | supply noise | under 1 mV rms on VDD up to 3 MHz | 0.05 % | 0.05 % | VSPH follows VDD at about 0.6 V/V: 0.6 mV rms at the threshold against the trigger's own 0.1 mV (jitter row), 0.13 % period jitter, 0.016 % rms over 64 periods, three sigma |
 | switch leakage beyond the extracted corners | | 0.00 % | 0.06 % | the NMOS gate's 10 nA limit, -(Rstem - Rref) I / (2 x 0.9 V); 0.77 nA was seen at the crossing ff, 1.71 V, 70 C, where row sw_leak_n reads 0.0067 nA at ff_hot |
 | count quantisation | one count a channel | 0.01 % | 0.00 % | 1/cnt_stem + 1/cnt_ref |
-| sum | | 2.71 % | 1.00 % | at most 3 % |
+| sum | | 2.78 % | 1.07 % | at most 3 % |
 
 Rref's own tolerance and drift add to the reading directly and stand outside this budget.
 
@@ -215,7 +215,16 @@ budget above. A capacitance of the stem itself reads as a lower resistance by th
 sensitivity. Recorded run R25 (extracted, 47 kOhm, `python3 scripts/recorded.py R25`,
 doc/design_review.rst):
 
-<!-- R25 table -->
+| capacitance across the stem | corner | ratio error | without it | shift | per pF |
+|---|---|---|---|---|---|
+| 10 pF | tt | -1.021 % | +0.103 % | -1.125 points | -0.113 % |
+| 22 pF | tt | -2.409 % | +0.103 % | -2.512 points | -0.114 % |
+| 47 pF | tt | -5.442 % | +0.103 % | -5.546 points | -0.118 % |
+| 22 pF | ss_cold | -1.945 % | +0.285 % | -2.230 points | -0.101 % |
+| 22 pF | ff_hot | -3.187 % | +0.069 % | -3.256 points | -0.148 % |
+
+The measured sensitivity follows the analysis at tt and grows with the supply's step at ff_hot
+(1.89 V); the board budget takes the largest, 0.15 % per pF.
 
 **Leads.** The unselected lead's capacitance loads CT through its resistor, so capacitance on
 STEM beyond REF's moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
