@@ -1,6 +1,6 @@
 # Osavia: make targets. Needs the sign-off command `signoff`, ngspice, Magic, OpenVAF, Icarus, Yosys
 # and OpenROAD with the stock flow in FLOW_HOME on PATH, and the SKY130 kit under PDK_ROOT (README.md).
-#   make run     the main job: the whole circuit at the typical corner (periods and ratio error)
+#   make run     the main job: one whole reading at the typical corner, as the host sees it
 #   make check   builds what there is from source, runs `signoff run` whole on each configuration
 #                in signoff/, prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 #   make sim BENCH=name CORNER=tt    one bench at one corner, while designing
@@ -15,16 +15,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check build sim tools layout model jitter-tran recorded model-records datasheet-data flow
+.PHONY: run check build sim tools layout model sequencer jitter-tran recorded model-records datasheet-data flow
 
 tools:
-	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in signoff ngspice magic openvaf iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
 # The circuits are SPICE netlists that the benches read as they are; the layout is drawn here.
-# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi). The command benches model and
-# logic compile their own copies of the model and the RTL into their run folders.
-build: tools layout model
+# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi), and the sequencer's RTL for the
+# whole bench's d_cosim (Icarus, build/osavia_seq.vvp). The command benches model and logic compile
+# their own copies of the model and the RTL into their run folders.
+build: tools layout model sequencer
+
+sequencer: build/osavia_seq.vvp
+
+build/osavia_seq.vvp: rtl/osavia_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/osavia_seq.sv > build/osavia_seq.iverilog.log 2>&1 \
+	  || { cat build/osavia_seq.iverilog.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "sequencer: iverilog wrote no $@" >&2; exit 1; }
 
 model: build/osavia_afe.osdi
 
@@ -62,8 +71,14 @@ jitter-tran: build
 flow:
 	python3 flow/run.py
 
+# The whole reading at tt in its own folder, then the reading as the host sees it, from the run's log.
+RUN_LOG := build/run/spec/whole/tt/run.log
 run: build
-	signoff sim signoff/osavia.toml whole --corner tt
+	@status=0; signoff sim signoff/osavia.toml whole --corner tt --out build/run || status=1; \
+	echo "== the reading as the host sees it ($(RUN_LOG))"; \
+	grep -E '^(cnt_stem|cnt_ref|done|err_timeout|err_range|err_chan|rstem_kohm|ratio_err_pct) = |^error: ' $(RUN_LOG) \
+	  || { echo "run: no reading in $(RUN_LOG)" >&2; status=1; }; \
+	exit $$status
 
 sim: build
 	signoff sim signoff/osavia.toml $(BENCH) --corner $(CORNER)

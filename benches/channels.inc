@@ -1,4 +1,4 @@
-* Osavia channel measurement, included by whole.sp and ratio.sp. Hand-written.
+* Osavia channel measurement from OSC edges, included by the recorded decks
 * Needs, from the deck: rstem, and the schedule tsel, tstop, tmax (.csparam'd as *_c below).
 * Stem window from EN to tsel (SEL=1), reference window from tsel (SEL=0). In each window the
 * first 2 rising OSC edges are settling (start-up, or the partial period cut by SEL), and the mean

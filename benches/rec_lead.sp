@@ -1,5 +1,5 @@
 Osavia lead capacitance: {clead} more on STEM, stem {rstem}
-* Both windows in one run, measured by channels.inc as whole.sp does; clead = 0 is that board with
+* Both windows in one run, measured by channels.inc; clead = 0 is the plain board (fixture.inc) with
 * a zero capacitor beside the STEM pad.
 .param rstem=10k clead=30p
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
