@@ -5,16 +5,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= whole
 CORNER ?= tt
 
-.PHONY: run check test build sim tools layout model jitter-tran recorded model-records datasheet-data flow
+.PHONY: run check test build sim tools layout model sequencer jitter-tran recorded model-records datasheet-data flow
 
 tools:
-	@for t in signoff ngspice magic; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in signoff ngspice magic openvaf iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
 
 # The circuits are SPICE netlists that the benches read as they are; the layout is drawn here.
-# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi). The command benches model and
-# logic compile their own copies of the model and the RTL into their run folders.
-build: tools layout model
+# The Verilog-A model is compiled here (OpenVAF, build/osavia_afe.osdi), and the sequencer's RTL for the
+# whole bench's d_cosim (Icarus, build/osavia_seq.vvp). The command benches model and logic compile
+# their own copies of the model and the RTL into their run folders.
+build: tools layout model sequencer
+
+sequencer: build/osavia_seq.vvp
+
+build/osavia_seq.vvp: rtl/osavia_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/osavia_seq.sv > build/osavia_seq.iverilog.log 2>&1 \
+	  || { cat build/osavia_seq.iverilog.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "sequencer: iverilog wrote no $@" >&2; exit 1; }
 
 model: build/osavia_afe.osdi
 
@@ -52,9 +61,16 @@ jitter-tran: build
 flow:
 	python3 flow/run.py
 
+# The whole reading at tt in its own folder, then the reading as the host sees it, from the run's log.
+RUN_LOG := build/run/spec/whole/tt/run.log
 run: build
-	signoff sim signoff/osavia.toml whole --corner tt
+	@status=0; signoff sim signoff/osavia.toml whole --corner tt --out build/run || status=1; \
+	echo "== the reading as the host sees it ($(RUN_LOG))"; \
+	grep -E '^(cnt_stem|cnt_ref|done|err_timeout|err_range|err_chan|rstem_kohm|ratio_err_pct) = |^error: ' $(RUN_LOG) \
+	  || { echo "run: no reading in $(RUN_LOG)" >&2; status=1; }; \
+	exit $$status
 
+# One bench at one corner, while designing
 sim: build
 	signoff sim signoff/osavia.toml $(BENCH) --corner $(CORNER)
 
@@ -62,6 +78,7 @@ sim: build
 test:
 	python3 -m unittest discover -s tests
 
+# The tests: the script tests, then signoff run on each configuration and the open items
 check: build test
 	@mkdir -p build
 	@set -o pipefail; status=0; \
