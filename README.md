@@ -80,12 +80,16 @@ doc/design-notes.md.
 
 Two commands do all the set-up and the work:
 
-    make run      # the main job: the whole circuit at the typical corner (periods, ratio error)
-    make check    # the tests: signoff run on each configuration in signoff/, then the open items
+    make run      # the main job: one whole reading at 47 kOhm, tt, as the host sees it
+    make check    # the tests: the script tests, signoff run on each configuration, the open items
 
-`bash .ci/run` is what CI runs: it installs what the check uses and calls `make check`. Both
-commands draw the layout and compile the model first (`make build`: build/osavia_afe.gds and
-build/osavia_afe.osdi), since every system bench simulates the macro's extraction. `make sim
+`make run` runs the sequencer's RTL around the extracted macro for one default reading (about
+7 minutes) and prints both counts, the flags, Rstem in kOhm and its error. `bash .ci/run` is what
+CI runs: it installs what the check uses and calls `make check`, which runs the tests of the
+measurement scripts (`make test`) before the sign-off. Both commands draw the layout, compile the
+model and compile the sequencer's RTL first (`make build`: build/osavia_afe.gds,
+build/osavia_afe.osdi and build/osavia_seq.vvp), since every system bench simulates the macro's
+extraction. `make sim
 BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing. The runs too long for CI
 are make targets whose results are recorded in doc/: `make recorded` (the crossings and the
 review's recorded cases, doc/design_review.rst), `make jitter-tran` (the seeded transient that
@@ -117,9 +121,13 @@ matplotlib; nothing in CI draws them.
 - faults/: the planted faults, each a patch that signoff applies to a copy of the project.
 - scripts/recorded.py: runs the crossings and the recorded cases (`make recorded`).
   scripts/datasheet_plots.py draws the datasheet's plots.
-- benches/: plain ngspice decks. fixture.inc is the board around the macro (VDD through 1 Ohm, EN
-  and SEL through kit buffers from PWL sources, OSC into a kit flip-flop, C0, Rref, stem, 5 pF pads);
-  channels.inc measures both channels' periods and duty.
+- benches/: plain ngspice decks. board.inc is the board around the macro (VDD through 1 Ohm, EN
+  and SEL through kit buffers on the logic rail, OSC into a kit flip-flop, C0, Rref, stem, 5 pF
+  pads and the pads' diode clamps); fixture.inc drives EN and SEL from PWL sources, whole.sp from
+  the sequencer's RTL through d_cosim; channels.inc measures both channels' periods and duty.
+- tests/: tests of the measurement scripts (`make test`), with their inputs in tests/cases/.
+- scripts/results_tables.py: writes the results tables of this file and of the datasheet from a
+  run's spec tables.
 - signoff/: osavia.limits.toml (a byte-equal copy of the locked limits), osavia.toml (cells, benches,
   the project's own rows, the planted faults), osavia_afe.toml (the drawn macro: DRC, LVS, one row),
   pending (every open row, printed by CI).
