@@ -255,7 +255,8 @@ Findings
        macro.
      - medium
      - A keeper NMOS on EN inside osavia_hdr, gated by the EN inverter's output.
-     - bench hdr (EN floating; keeper current with EN high); rows off_current and the hdr rows
+     - bench hdr; rows hdr_en_float (EN floating), hdr_keeper (its current with EN high),
+       off_current and the hdr rows; fault hdr_no_keeper
    * - R30
      - A stem lead shorted to a rail inside a counting window stopped OSC, and the reading ran to
        the 2^19 clk window timeout (52 ms at 8 to 14 mA).
@@ -269,7 +270,8 @@ Findings
      - low
      - Short tests with known answers, unequal values in both orders and missing input; every
        script that reads an ngspice log fails on the warning.
-     - tests/ (``make test``, run by ``make check``)
+     - tests/test_model.py, tests/test_flow.py, tests/test_run_logs.py (``make test``, run by
+       ``make check``)
    * - R32
      - An illegal state ended the reading with no flag, and the stock flow's yosys re-encoded the
        state machine one-hot, so an all-zero state stuck until rst_n.

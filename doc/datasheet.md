@@ -127,7 +127,12 @@ made (doc/design-notes.md).
 
 Ratio error from 5 kOhm to 1 MOhm at the three corners: lines from the model fitted at each
 corner (`make model-records`), points from the extracted macro (10 and 200 kOhm: rows ratio_10k and
-ratio_200k; 47 kOhm: row function, from the counts of whole periods; 5 kOhm: `make datasheet-data`).
+ratio_200k; 47 kOhm: row function, from the sequencer's counts of one default reading; 5 kOhm:
+`make datasheet-data`). The dashed line marks the sequencer's window timeout at the nominal period
+(2^19 clk over 64 periods of 1.386 R C0, 591 kOhm): above it a reading ends on err_timeout. With
+the extracted periods of the whole bench (1.081 times nominal at ss_cold, 0.908 at ff_hot) the
+timeout falls at about 547 kOhm at ss_cold and 651 kOhm at ff_hot; the model's lines above it show
+the loop, not a reading.
 Below 10 kOhm the series resistance of the drive path weighs more: 5 kOhm reads 3.11 % at ss_cold
 (extracted), outside the specified range. Above 200 kOhm the model stays within -0.17 % up to
 1 MOhm; no transistor point was run there.
