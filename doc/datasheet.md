@@ -247,8 +247,9 @@ path's metal carries 25 mA. The sequencer ends each such reading:
 - STEM shorted to VSS inside the stem's window: OSC stops, and the watchdog ends the reading
   2^15 clk (3.28 ms) after the last OSC edge with err_timeout naming the stem.
 - STEM shorted to VSS inside the reference's window: the stem lead pulls CT towards VSS through
-  the stem, so CT cannot rise past VDD Rstem/(Rstem + Rref) (0.58 V at 47 kOhm), below VSPH; the
-  reference stalls too, and the watchdog ends the reading with err_timeout naming the reference.
+  the stem, so CT cannot rise past VDD Rstem/(Rstem + Rref) (0.16 V at 10 kOhm, 0.58 V at
+  47 kOhm), below VSPH for any stem under about 200 kOhm; the reference stalls too, and the
+  watchdog ends the reading with err_timeout naming the reference.
   An err_timeout on the reference therefore does not prove a faulty Rref: a shorted stem lead
   reads the same.
 - An open stem or Rref stops the loop; the reading ends with err_timeout naming that channel.
