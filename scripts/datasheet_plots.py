@@ -95,7 +95,7 @@ def plot_ratio(ci):
     ax.set_xlabel("stem resistance (kOhm), Rref = 100 kOhm")
     ax.set_ylabel("ratio error (%)")
     ax.set_title("Ratio error against the stem", fontsize=10)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, ncol=2, loc="upper center")
     ax.text(0.01, 0.02, "lines: model (make model-records); points: extracted layout (signoff run, make datasheet-data)\n"
             "shaded: the specified 10..200 kOhm and the 3 % limit", transform=ax.transAxes, fontsize=6)
     small(fig, "doc/ratio_error.png")

@@ -70,6 +70,44 @@ sequencer. The 200 kOhm power row is a stretch target, printed and gating nothin
 project's own, for block budgets, review cases and the drawn macro.
 
 <!-- results table: begin -->
+Written by scripts/results_tables.py from the spec tables of CI's run on a fresh clone (bash .ci/run, commit e704a10, 2026-12-26, 25.8 minutes on 8 cores; both configurations SIGNOFF PASS) (build/signoff/NAME/spec/table.md of each configuration); not edited by hand.
+
+| row | parameter | limit | worst | unit | where | status | from | bench |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | Whole circuit: count-ratio error against the resistance ratio, typical | at least -3, at most 3 | 0.13259 | % | tt | met | extraction, RTL in Icarus (d_cosim) | whole (osavia) |
+| function | Whole circuit: count-ratio error against the resistance ratio, every corner | at least -3, at most 3 | 0.30154 | % | ss_cold | met | extraction, RTL in Icarus (d_cosim) | whole (osavia) |
+| ratio_10k | Stem-to-reference period ratio error at 10 kOhm, no trim | at least -3, at most 3 | 1.7509 | % | ss_cold rstem=10000.0 | met | extraction | ratio (osavia) |
+| ratio_200k | Stem-to-reference period ratio error at 200 kOhm, no trim | at least -3, at most 3 | -0.16698 | % | ss_cold rstem=200000.0 | met | extraction | ratio (osavia) |
+| ratio_mismatch | Ratio shift over mismatch at 10 kOhm: 3 sigma of 30 fixed-seed samples at most 0.3% | at most 0.1 | 0.0094455 | % | tt rstem=10000.0, sigma of 30 samples | met | extraction | ratio (osavia) |
+| duty | Duty cycle of the drive, both channels | at least 35, at most 65 | 48.532 | % | ss_cold rstem=200000.0 | met | extraction | ratio (osavia) |
+| jitter | Period jitter at 200 kOhm, rms, estimated from .noise of the trigger held before switching over input slew | at most 0.05 | 0.024034 | % | ff_hot | met | extraction | jitter (osavia) |
+| startup | First oscillation edge after enable at 200 kOhm | at most 400 | 222.27 | us | tt | met | extraction | startup (osavia) |
+| power_10k | Supply power with the stem at 10 kOhm | at most 180 | 104.19 | uW | tt rstem=10000.0 | met | extraction | power (osavia) |
+| power_200k | Supply power with the stem at 200 kOhm (stretch) | at most 15 | 29.241 | uW | tt rstem=200000.0 | missed (stretch) | extraction | power (osavia) |
+| off_current | Disabled supply current | at most 100 | 0.16119 | nA | ff_hot | met | extraction | idle (osavia) |
+| model | Verilog-A model period against the transistors, same corner | at least -2, at most 2 | -0.19857 | % | ss_cold | met on the schematic | model against the extraction | model (osavia) |
+| logic_bench | Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  | Icarus, no analog corner | met | RTL in Icarus | logic (osavia) |
+| logic_reset | Sequencer reset test: outputs unknown after reset | at most 0 | 0 |  | Icarus, no analog corner | met | RTL in Icarus | logic (osavia) |
+| flow_setup | Sequencer worst setup slack, slow and fast, 5% derate | at least 0 | 45.54 | ns | slow and fast Liberty corners | met | flow (routed sequencer) | flow (osavia) |
+| flow_hold | Sequencer worst hold slack, slow and fast, 5% derate | at least 0 | 0.041042 | ns | slow and fast Liberty corners | met | flow (routed sequencer) | flow (osavia) |
+| flow_route | Sequencer routed with no violation: DRC and antenna violations after routing | at most 0 | 0 |  | slow and fast Liberty corners | met | flow (routed sequencer) | flow (osavia) |
+| hdr_ron (project) | Header on-resistance, VDD to VDDI | at most 30 | 24.565 | Ohm | ss_cold | met on the schematic | schematic | hdr (osavia) |
+| hdr_leak (project) | Header leakage with the full supply across, EN low | at most 60 | 0.043536 | nA | ff_hot | met on the schematic | schematic | hdr (osavia) |
+| hdr_discharge (project) | CT discharge time constant with C0 = 1 nF after EN falls | at most 2 | 0.78333 | us | ss_cold | met on the schematic | schematic | hdr (osavia) |
+| hdr_en_float (project) | VDDI with EN left floating (its buffer's rail at 0 V, or the pin released) against 1 uA of board leakage from VDD | at most 50 | 0.002367 | mV | ff_hot | met on the schematic | schematic | hdr (osavia) |
+| hdr_keeper (project) | Current into EN driven high at the logic rail's low end (the EN keeper off) | at most 1000 | 2.0931 | pA | ff_hot | met on the schematic | schematic | hdr (osavia) |
+| sw_ron_n (project) | Switch NMOS on-resistance passing 0 V, each gate | at most 35 | 18.665 | Ohm | ss_cold | met on the schematic | schematic | sw (osavia) |
+| sw_ron_p (project) | Switch PMOS on-resistance passing VDD, each gate | at most 35 | 23.412 | Ohm | ss_cold | met on the schematic | schematic | sw (osavia) |
+| sw_leak_p (project) | Unselected gate leakage, PMOS (DRV high), pad at 0.6 and 1.2 V, each gate | at most 60 | 0.017211 | nA | ff_hot | met on the schematic | schematic | sw (osavia) |
+| sw_leak_n (project) | Unselected gate leakage, NMOS (DRV low), pad at 0.6 and 1.2 V, each gate | at most 10 | 0.0066911 | nA | ff_hot | met on the schematic | schematic | sw (osavia) |
+| drv_rout (project) | Driver output resistance, up and down | at most 35 | 25.018 | Ohm | ss_cold | met on the schematic | schematic | drv (osavia) |
+| trig_hyst (project) | Trigger hysteresis VSPH - VSPL | at least 0.45 | 0.56958 | V | ff_hot | met on the schematic | schematic | trig (osavia) |
+| trig_vsph (project) | Trigger upper switching point, 1.2 V within 0.15 V | at least 1.05, at most 1.35 | 1.1339 | V | ss_cold | met on the schematic | schematic | trig (osavia) |
+| trig_vsph_frac (project) | Trigger upper switching point over the supply (first edge within 400 us) | at most 0.8 | 0.66697 |  | tt | met on the schematic | schematic | trig (osavia) |
+| trig_vspl (project) | Trigger lower switching point, 0.6 V within 0.15 V | at least 0.45, at most 0.75 | 0.53025 | V | ss_cold | met on the schematic | schematic | trig (osavia) |
+| ratio_200k_logic_low (project) | Ratio error at 200 kOhm with EN and SEL driven from a 1.71 V logic rail | at least -3, at most 3 | -0.05569 | % | ff_hot rstem=200000.0 vlogic=1.71 | met | extraction | ratio (osavia) |
+| logic_digital (project) | Sequencer digital readings with an ideal oscillator: failed checks | at most 0 | 0 |  | Icarus, no analog corner | met | RTL in Icarus | logic (osavia) |
+| vddi_dip (project) | VDDI dip at a rising DRV edge into the 5 pF STEM pad, 10 kOhm stem | at most 120 | 67.644 | mV | ff_hot | met | extraction | vddi_dip (osavia_afe) |
 <!-- results table: end -->
 
 The crossings, the recorded review cases and the seeded transient that checks the jitter estimate
