@@ -5,8 +5,9 @@ The plan was reviewed twice before and during the design, by readers who had no 
 finding below is a case that failed on paper or in a short run, with its severity, the fix (or the
 reason for none) and the test or run that now covers it. Findings R1 to R11 come from the review of
 the plan, P1 to P3 from the second review of the plan, and J1 to J3 and R12 to R24 from the review
-of the first circuit and of the revised jitter method, and R25 to R39 from the review of the built
-design and of the plan's next steps.
+of the first circuit and of the revised jitter method, R25 to R39 from the review of the built
+design and of the plan's next steps, and R40 to R44 from the review of the plan's low-energy
+sequencer (open until it is built).
 
 Severity: *high* means a locked row of the specification fails without the fix, *medium* means a
 budget or a figure is misjudged, *low* means the design works but a bench or a document misleads.
@@ -228,7 +229,7 @@ Findings
        term, so 22 pF across a 47 kOhm stem reads -2.4 %.
      - medium
      - Not a circuit change: the datasheet gives the sensitivity, asks for Rref at the far end of
-       a lead identical to the stem's so that both channels see the lead's capacitance, and the
+       a cable identical to the stem's so that both channels see the cable's capacitance, and the
        board budget carries a residual.
      - recorded run R25 (bench rec_cx, ``python3 scripts/recorded.py R25``); datasheet
    * - R26
@@ -319,6 +320,48 @@ Findings
      - low
      - Stated in the datasheet; a logic-bench case.
      - bench logic; datasheet, faults
+   * - R40
+     - With the root clock gate opened by a one-clk start and the state machine on one clk edge in
+       16, a start passes a single edge, the slow clock never fires and every start is lost
+       (a reader's Icarus model of the planned low-energy sequencer).
+     - high
+     - Open until the low-energy sequencer is built: a sticky start request at clk rate holds
+       the root gate open until busy rises (busy up to 16 clk after the start). The present
+       sequencer has no root gate and takes a start at clk rate.
+     - (low-energy sequencer: logic benches, a start one clk after done and during the reset's
+       release)
+   * - R41
+     - A state machine on a slow clock misses window edges shorter than its period: interleaved,
+       with the stem tied to CT at 9.4 MHz (8-period windows of 8.5 clk), a reading would end on
+       err_timeout after 3.3 ms instead of err_range.
+     - medium
+     - Open until the low-energy sequencer is built: the window marker's rise and fall and the
+       watchdog's activity caught at clk rate into sticky flags; the counters' enables stay on the
+       marker. The present state machine runs at clk rate.
+     - (low-energy sequencer: digital bench, interleaved shorted stem at 4.4 to 16 MHz)
+   * - R42
+     - A divider flop makes a generated clock; undeclared, OpenSTA drops its paths from
+       report_checks and the slack rows stay positive without a word.
+     - medium
+     - Open until the low-energy sequencer is built: the slow clock is a second clock gate on clk,
+       and the flow script fails on an unclocked register or an unconstrained endpoint that
+       check_setup reports.
+     - (low-energy sequencer: rows flow_setup, flow_hold; flow log)
+   * - R43
+     - Idle power of 1 uW or less with clk running is out of reach: the reset synchroniser, the
+       start detector, the root gate and a buffer draw about 2.9 uW at tt at 10 MHz.
+     - medium
+     - Open until the low-energy sequencer is built: an idle budget of 3.5 uW with clk running;
+       with clk stopped by the host it is leakage, and the sequencer resumes safely.
+     - (low-energy sequencer: energy bench, idle row)
+   * - R44
+     - No unannotated pin does not prove that a VCD was used (a declared clock's pins take their
+       activity from the SDC period); a 200 clk discharge wait is not a multiple of 16; the clear
+       and the saturation must reach the upper counter bits.
+     - low
+     - Open until the low-energy sequencer is built: the energy bench checks the activity's origin
+       on the OSC side; a 208 clk wait; clear and saturation over every bit.
+     - (low-energy sequencer: energy bench; digital bench)
 
 Block runs for R1, R2 and R3
 ----------------------------
