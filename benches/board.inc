@@ -1,6 +1,5 @@
 * Osavia board: the macro as the product board uses it, without the EN and SEL sources
-* Each deck sets rstem (ohm) and drives en_src and sel_src on the logic rail, before or after
-* including this file (fixture.inc from PWL sources, whole.sp from the sequencer).
+* From the deck: rstem, and drives on en_src and sel_src (logic rail).
 .include ../circuits/osavia_afe.spice
 .param rref=100k c0=1n vlogic={vdd}
 * reltol 1e-5 with the ratio bench's steps (1/3200 of each channel's period, at most 21.65 ns)
@@ -19,9 +18,9 @@ Xsel_buf sel_src 0 0 vlog vlog sel sky130_fd_sc_hd__buf_2
 
 Xdut vdda 0 en sel ct stem ref osc osavia_afe
 
-* pad clamps: a kit ESD diode pair on each of STEM, REF and CT, to the macro's VDD and to VSS
-* each diode 50 um2, two stripes of 25 x 1 um (104 um of edge): 0.11 to 0.14 pF a pair at 0.6 V,
-* 20 pA a diode reverse-biased at 70 C
+* pad clamps on STEM, REF and CT, to the macro's VDD and to VSS
+* 50 um2 and 104 um of edge each (two 25 x 1 um stripes): the diode pair of sky130_ef_io__analog_minesd_pad
+* _esd models: the plain models' internal series resistance rounds a reverse current away
 Xclamp_stem_n 0 stem sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104
 Xclamp_stem_p stem vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=104
 Xclamp_ref_n  0 ref  sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104

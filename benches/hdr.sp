@@ -1,9 +1,7 @@
-* osavia_hdr bench: header on-resistance, header leakage, CT discharge time and leakage, wake-up, EN keeper
-* Nine copies of the block, one per figure, in one transient. Copies 1 to 7 take EN from a kit buf_2 on
-* the sequencer's logic rail VLOG, fed by a PWL with 1 ns edges. VLOG defaults to 1.71 V, the low end
-* of the logic rail: the worst case for the EN inverter, whose high input then sits under VDD.
+* osavia_hdr bench: one copy of the block a figure, in one transient
 .include ../circuits/osavia_hdr.spice
 
+* logic rail at its low end: the EN inverter's worst case, its high input under VDD
 .param vlog=1.71
 .param iload=1m
 .param c0=1n

@@ -1,6 +1,5 @@
 Osavia capacitance across the stem: {c_across} from STEM to CT, stem {rstem}
-* Both windows in one run, 16 periods each, measured by channels.inc;
-* c_across = 0 is the same board with a zero capacitor across the stem.
+* c_across = 0: the same board with a zero capacitor across the stem
 .param rstem=47k c_across=22p
 .param tper_s={1.386*rstem*1n} tper_r={1.386*100k*1n}
 .param ten=2u tsel={ten+16*tper_s} toff=1 tstop={tsel+16*tper_r}

@@ -1,13 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reading sequencer of the Osavia front end. A reading enables the analog macro, runs it on the
-// stem (SEL=1) and then on the reference resistor (SEL=0), and counts the 10 MHz clock over 64
-// oscillator periods of each channel, so the host computes Rstem = Rref * cnt_stem / cnt_ref.
-// A period counter clocked by OSC skips the first periods after each channel change and marks the
-// counting window; only that marker crosses into the clock domain, so a stem shorted into a fast
-// oscillation cannot alias into a plausible count. Timeouts, an OSC-activity watchdog and range
-// checks end a bad reading with a flag naming the channel, an unreachable state ends it with both
-// flags, and the registers that are idle are clock-gated.
+// osavia_seq: the reading sequencer of the Osavia front end (doc/sequencer.md)
 
 module osavia_seq #(
   parameter int INTERLEAVE = 0

@@ -256,6 +256,26 @@ module seq_tb #(
           {name, ": gated clocks stopped when idle"});
   endtask
 
+  // A channel's resistor opens 100 clk into its counting window (state code window_state)
+  task automatic opens_in_window(input string name, input logic chan, input logic [2:0] window_state,
+                                 input bit check_stem);
+    real stall_clk;
+    nominal(47e3);
+    fork
+      reading(name, 1, 0, chan, check_stem, 0);
+      begin
+        `WAIT_UNTIL(dut.state == window_state, LIMIT_MS * 1e6)
+        repeat (100) @(posedge clk);
+        if (chan == STEM) afe.rstem = 1e15;
+        else afe.rref = 1e15;
+      end
+    join
+    stall_clk = (en_fall_t - osc_rise_t) / CLK_NS;
+    check(stall_clk > STALL_CLK + 2 - 0.001 / CLK_NS && stall_clk <= STALL_CLK + 3 + 0.001 / CLK_NS,
+          $sformatf("%s: watchdog %0.2f clk after the last OSC edge", name, stall_clk));
+    $display("%s: done %0.2f clk after the last OSC edge", name, stall_clk);
+  endtask
+
   initial begin
     real r;
     int  sel0;
@@ -347,37 +367,9 @@ module seq_tb #(
             $sformatf("stem period 0.9 ms: cnt_stem %0d at the window timeout", cnt_stem));
     end
 
-    // loop stops inside a window
-    nominal(47e3);
-    fork
-      reading("stem opens in its window", 1, 0, STEM, 0, 0);
-      begin
-        `WAIT_UNTIL(dut.state == 3'd3, LIMIT_MS * 1e6)
-        repeat (100) @(posedge clk);
-        afe.rstem = 1e15;
-      end
-    join
-    check(en_fall_t - osc_rise_t > (STALL_CLK + 2) * CLK_NS - 0.001
-          && en_fall_t - osc_rise_t <= (STALL_CLK + 3) * CLK_NS + 0.001,
-          $sformatf("stem opens in its window: watchdog %0.2f clk after the last OSC edge",
-                    (en_fall_t - osc_rise_t) / CLK_NS));
-    $display("stem opens in its window: done %0.2f clk after the last OSC edge", (en_fall_t - osc_rise_t) / CLK_NS);
-
-    // the reference opens in its window: the watchdog names the reference
-    nominal(47e3);
-    fork
-      reading("reference opens in its window", 1, 0, REF, BLOCKS == 1, 0);
-      begin
-        `WAIT_UNTIL(dut.state == 3'd5, LIMIT_MS * 1e6)
-        repeat (100) @(posedge clk);
-        afe.rref = 1e15;
-      end
-    join
-    check(en_fall_t - osc_rise_t > (STALL_CLK + 2) * CLK_NS - 0.001
-          && en_fall_t - osc_rise_t <= (STALL_CLK + 3) * CLK_NS + 0.001,
-          $sformatf("reference opens in its window: watchdog %0.2f clk after the last OSC edge",
-                    (en_fall_t - osc_rise_t) / CLK_NS));
-    $display("reference opens in its window: done %0.2f clk after the last OSC edge", (en_fall_t - osc_rise_t) / CLK_NS);
+    // loop stops inside a window: the watchdog names the channel in use
+    opens_in_window("stem opens in its window", STEM, 3'd3, 0);
+    opens_in_window("reference opens in its window", REF, 3'd5, BLOCKS == 1);
 
     // saturation: counter forced near full scale during the stem window
     nominal(47e3);
