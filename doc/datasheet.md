@@ -55,7 +55,7 @@ extraction, where the specification asks for the schematic. The 200 kOhm power i
 target, missed, and the jitter row is an estimate from .noise (doc/design_review.rst).
 
 <!-- results table: begin -->
-Written by scripts/results_tables.py from the spec tables of CI's run on a fresh clone (bash .ci/run, commit e704a10, 2026-12-26, 25.8 minutes on 8 cores; both configurations SIGNOFF PASS) (build/signoff/NAME/spec/table.md of each configuration); not edited by hand.
+Written by scripts/results_tables.py from the spec tables of CI's run on a fresh clone with ../shared beside it (bash .ci/run, commit 25c003f, 2026-12-26, 23.7 minutes on 8 cores; both configurations SIGNOFF PASS, the lock compared) (build/signoff/NAME/spec/table.md of each configuration); not edited by hand.
 
 | row | parameter | limit | worst | unit | where | status | from | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ clock-gated.
 
 Sequencer implementation (bench flow: `python3 flow/run.py` through the kit's stock OpenROAD
 flow on sky130hd, 10 MHz, a 5 % derate; figures of the routed block from CI's run of bench flow on
-2026-12-26, commit e704a10):
+2026-12-26, commit 25c003f; the run of e704a10 gave the same figures):
 
 | figure | slow corner (ss, 100 C, 1.60 V) | fast corner (ff, -40 C, 1.95 V) |
 |---|---|---|
