@@ -70,7 +70,7 @@ sequencer. The 200 kOhm power row is a stretch target, printed and gating nothin
 project's own, for block budgets, review cases and the drawn macro.
 
 <!-- results table: begin -->
-Written by scripts/results_tables.py from the spec tables of CI's run on a fresh clone with ../shared beside it (bash .ci/run, commit 25c003f, 2026-12-26, 23.7 minutes on 8 cores; both configurations SIGNOFF PASS, the lock compared) (build/signoff/NAME/spec/table.md of each configuration); not edited by hand.
+Written by scripts/results_tables.py from the spec tables of CI's run on a fresh clone (bash .ci/run, commit 25c003f, 2026-12-26, 23.7 minutes on 8 cores; both configurations SIGNOFF PASS, the locked limits compared) (build/signoff/NAME/spec/table.md of each configuration); not edited by hand.
 
 | row | parameter | limit | worst | unit | where | status | from | bench |
 |---|---|---|---|---|---|---|---|---|
