@@ -19,7 +19,8 @@ Xsel_buf sel_src 0 0 vlog vlog sel sky130_fd_sc_hd__buf_2
 Xdut vdda 0 en sel ct stem ref osc osavia_afe
 
 * pad clamps on STEM, REF and CT, to the macro's VDD and to VSS
-* 50 um2 and 104 um of edge each (two 25 x 1 um stripes): the diode pair of sky130_ef_io__analog_minesd_pad
+* 50 um2 and 104 um of edge each (two 25 x 1 um stripes): the area of sky130_ef_io__analog_minesd_pad's pair
+* The pad's own pair is 11v0 diodes to VDDIO and VSSIO; this 05v5 pair to VDD stands in for it.
 * _esd models: the plain models' internal series resistance rounds a reverse current away
 Xclamp_stem_n 0 stem sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=104
 Xclamp_stem_p stem vdda sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=104

@@ -6,8 +6,8 @@ finding below is a case that failed on paper or in a short run, with its severit
 reason for none) and the test or run that now covers it. Findings R1 to R11 come from the review of
 the plan, P1 to P3 from the second review of the plan, and J1 to J3 and R12 to R24 from the review
 of the first circuit and of the revised jitter method, R25 to R39 from the review of the built
-design and of the plan's next steps, and R40 to R44 from the review of the plan's low-energy
-sequencer (open until it is built).
+design and of the plan's next steps, R40 to R44 from the review of the plan's low-energy
+sequencer (open until it is built), and R45 from a reading of the datasheet's application notes.
 
 Severity: *high* means a locked row of the specification fails without the fix, *medium* means a
 budget or a figure is misjudged, *low* means the design works but a bench or a document misleads.
@@ -248,8 +248,8 @@ Findings
    * - R28
      - No pad clamp was assumed and no pad-connected diffusion had a guard ring.
      - medium
-     - The board adds the named pad's diode pair on STEM, REF and CT; guard rings around the switch
-       pair and the discharge NMOS.
+     - The board adds a diode pair of the named pad's area on STEM, REF and CT; guard rings around
+       the switch pair and the discharge NMOS.
      - every system bench (benches/board.inc); DRC and LVS (signoff/osavia_afe.toml)
    * - R29
      - EN drove two bare gates; the EN inverter trips near 0.72 V, so a floating EN could wake the
@@ -362,6 +362,12 @@ Findings
      - Open until the low-energy sequencer is built: the energy bench checks the activity's origin
        on the OSC side; a 208 clk wait; clear and saturation over every bit.
      - (low-energy sequencer: energy bench; digital bench)
+   * - R45
+     - The datasheet claimed an undriven EN stays low from power-up, and the minesd pad's diodes at
+       VDD, not VDDIO.
+     - low
+     - Datasheet: the host drives EN low from power-up; a 05v5 pair to VDD stands in.
+     - datasheet: Floating EN, Pads
 
 Block runs for R1, R2 and R3
 ----------------------------

@@ -211,27 +211,31 @@ R25's run without Cx and rows trig_vsph and trig_vspl), so a part at that extrem
 (below, capacitance across the stem).
 
 **Pads.** STEM, REF and CT are direct analog pads: no series resistor, and one small diode pair
-to VDD and VSS on each. The macro assumes the kit's sky130_ef_io__analog_minesd_pad, a metal 5
-strap from pad to core with one pw2nd diode to VSS and one pd2nw diode to VDD of 50 um2 each; its
-pd2nw diode goes to the macro's own VDD. Every system bench models that pair in the board
-(benches/board.inc) with the kit's ESD diode models of the same area and edge (50 um2, 104 um), so
-their capacitance and their leakage at 70 C are in every system row.
+on each. The macro assumes the kit's sky130_ef_io__analog_minesd_pad, a metal 5 strap from pad to
+core; on its core strap the pad puts a pw2nd_11v0 diode to VSSIO and a pd2nw_11v0 diode to VDDIO,
+50 um2 each (sky130_ef_io__analog.spice in the kit's sky130_fd_io library), so the pins are
+clamped only near VDDIO + 0.6 V, not near the macro's VDD. The benches model a 05v5 pair of the
+same area in its place, a pw2nd to VSS and a pd2nw to the macro's VDD on each pin
+(benches/board.inc, the kit's _esd models, 50 um2 and 104 um of edge), so that pair's capacitance
+and its leakage at 70 C are in every system row.
 
-| pin | pad | series resistance | clamp | clamp pair's capacitance | clamp leakage, 70 C |
+| pin | pad | series resistance | clamp | benches' clamp pair: capacitance | benches' clamp pair: leakage, 70 C |
 |---|---|---|---|---|---|
-| STEM, REF, CT | sky130_ef_io__analog_minesd_pad | metal 5 strap, under 0.01 Ohm | pw2nd to VSS, pd2nw to VDD, 50 um2 each | 0.11 to 0.14 pF at 0.6 and 1.2 V | about 20 pA a diode reverse-biased (ff_hot) |
+| STEM, REF, CT | sky130_ef_io__analog_minesd_pad | metal 5 strap, under 0.01 Ohm | pad: pw2nd_11v0 to VSSIO, pd2nw_11v0 to VDDIO, 50 um2 each; benches: pw2nd_05v5 to VSS, pd2nw_05v5 to VDD, 50 um2 each | 0.11 to 0.14 pF at 0.6 and 1.2 V | about 20 pA a diode reverse-biased (ff_hot) |
 
-The clamps' figures are from operating-point and AC runs of the board's diodes (ff_hot, tt and
-ss_cold); with them the disabled current reads about 0.16 nA at ff_hot against 0.10 nA without,
-the pd2nw diodes' leakage to VDD. The kit's GPIO analog path does not fit: with 150 Ohm in series
-on STEM and REF the recorded run R4 read 3.13 % at 10 kOhm at ss_cold (schematic, first trigger;
-doc/design_review.rst).
+The benches' pair's figures are from operating-point and AC runs of the board's diodes (ff_hot,
+tt and ss_cold); with that pair the disabled current reads about 0.16 nA at ff_hot against
+0.10 nA without, its pd2nw diodes' leakage to VDD. The kit's GPIO analog path does not fit: with
+150 Ohm in series on STEM and REF the recorded run R4 read 3.13 % at 10 kOhm at ss_cold
+(schematic, first trigger; doc/design_review.rst).
 
 **Floating EN.** EN has an internal keeper, a weak NMOS from EN to VSS gated by the EN
-inverter's output. A released EN pin, or EN whose buffer's rail is switched off after a reading,
-stays low and keeps VDDI off: VDDI reads 2 uV with 1 uA of board leakage from VDD into the pin
-(row hdr_en_float, every corner). Driven high, EN carries about 2 pA (row hdr_keeper); a driver
-raising EN meets about 5 uA until the inverter flips. SEL acts only while EN is high.
+inverter's output. Once EN has been driven low, a released EN pin, or EN whose buffer's rail is
+switched off, stays low and keeps VDDI off: VDDI reads 2 uV with 1 uA of board leakage from VDD
+into the pin (row hdr_en_float, every corner). The keeper is not set at power-up. An EN pin left
+undriven while VDD ramps, with leakage from VDD into it, rises with VDD and turns the macro on, so
+the host must drive EN low from power-up. Driven high, EN carries about 2 pA (row hdr_keeper); a
+driver raising EN meets about 5 uA until the inverter flips. SEL acts only while EN is high.
 
 **Board budget.** The ratio's 3 % holds on a board that keeps the rules of this table. Each term
 is the largest magnitude that its rule allows at any corner, and the terms are added with no sign
@@ -323,7 +327,7 @@ its slow one), so its figure is an upper bound.
 | 47 kOhm | 14.0 ms | 0.19 uJ (42.2 uW) | 0.32 uJ | 0.51 uJ | 2.6 uJ | 3.1 uJ |
 | 200 kOhm | 28.5 ms | 0.56 uJ (29.2 uW) | 0.32 uJ | 0.87 uJ | 5.3 uJ | 6.2 uJ |
 
-Between readings the macro draws 0.16 nA at ff_hot (row off_current, most of it the pad clamps'
-leakage to VDD) and the sequencer leaks 4.45 uW at its slow corner (100 C) and 0.20 uW at its fast
-one (-40 C) (bench flow); most of the node's
-idle budget is the sequencer's leakage, which a power switch on its logic rail would remove.
+Between readings the macro draws 0.16 nA at ff_hot (row off_current, most of it the benches' clamp
+pair's leakage to VDD) and the sequencer leaks 4.45 uW at its slow corner (100 C) and 0.20 uW at
+its fast one (-40 C) (bench flow); most of the node's idle budget is the sequencer's leakage,
+which a power switch on its logic rail would remove.
