@@ -7,7 +7,9 @@ reason for none) and the test or run that now covers it. Findings R1 to R11 come
 the plan, P1 to P3 from the second review of the plan, and J1 to J3 and R12 to R24 from the review
 of the first circuit and of the revised jitter method, R25 to R39 from the review of the built
 design and of the plan's next steps, R40 to R44 from the review of the plan's low-energy
-sequencer (open until it is built), and R45 from a reading of the datasheet's application notes.
+sequencer (open until it is built), R45 to R48 from the review of the plan's complex-stem mode,
+R49 to R53 from a review of the built macro as a field installation, R54 to R58 from the review of
+the plan's field board, and R59 to R62 from a review of the built sequencer and its logic benches.
 
 Severity: *high* means a locked row of the specification fails without the fix, *medium* means a
 budget or a figure is misjudged, *low* means the design works but a bench or a document misleads.
@@ -277,7 +279,7 @@ Findings
      - An illegal state ended the reading with no flag, and the stock flow's yosys re-encoded the
        state machine one-hot, so an all-zero state stuck until rst_n.
      - medium
-     - err_timeout and err_range together and a return to idle; (* fsm_encoding = "none" *) on
+     - err_timeout and err_range together and a return to idle; ``(* fsm_encoding = "none" *)`` on
        the state register; the flow script fails on a recoded state machine.
      - bench logic (forced-state case, reset test); bench flow (synthesis log)
    * - R33
@@ -363,11 +365,134 @@ Findings
        on the OSC side; a 208 clk wait; clear and saturation over every bit.
      - (low-energy sequencer: energy bench; digital bench)
    * - R45
-     - The datasheet claimed an undriven EN stays low from power-up, and the minesd pad's diodes at
-       VDD, not VDDIO.
+     - In the automatic mode a dual reading could change core between its halves (C0 on HP, C0 + C1
+       on LP): at 47 kOhm with 47 pF at ss_cold Cx would read +9 to +11 pF against a 9.7 pF limit.
+     - high
+     - Open until the complex-stem mode is built: a dual reading holds HP for both halves and
+       ignores the low-power input while it runs.
+     - (complex-stem mode: dual rows, every corner; logic bench, a dual reading after reset)
+   * - R46
+     - The planned Cx solve bracketed only 0 to C0/2, so a plain resistor below Rref, which reads
+       a small negative Cx, walked to the bracket's edge (503 pF at 10 and 47 kOhm).
+     - high
+     - Open until the complex-stem mode is built: solve over -0.3 C0 to +0.5 C0, report the signed
+       value, fail when the bracket holds no root.
+     - (complex-stem mode: tests of the host routine with Cx = 0; dual Cx row)
+   * - R47
+     - Dual rows in the ratio bench's style cost about 1.5 M steps a corner, taking CI past 30
+       minutes.
      - low
-     - Datasheet: the host drives EN low from power-up; a 05v5 pair to VDD stands in.
-     - datasheet: Floating EN, Pads
+     - Open until the complex-stem mode is built: one dual deck a corner at the whole deck's
+       1/1600 step (about 0.5 M steps).
+     - (complex-stem mode: dual bench; CI time)
+   * - R48
+     - C1ON restored to VDDI cannot close the C1 switch while EN = 0, so C1 is not discharged
+       through it then.
+     - low
+     - Open until the complex-stem mode is built: C1 holds 0 V at every change of its switch, and
+       C1ON changes only while EN = 0.
+     - (complex-stem mode: C1 switch bench)
+   * - R49
+     - The EN keeper is a latch: with EN undriven and 1 uA of board leakage from VDD, EN follows a
+       VDD ramp and VDDI comes up (1.796 V at tt, ramps of 30 us to 1 ms); no floating-EN case
+       ramped VDD.
+     - medium
+     - Open until the field board is built: a power-on level detector sets the keeper low while
+       VDD rises. Until then the datasheet says the host must drive EN low from power-up.
+     - (field board: VDDI through VDD ramps of 10 us to 10 ms, every corner); datasheet, Floating
+       EN
+   * - R50
+     - Equal leads do not cancel: the unselected electrode floats behind its own resistor; 30 pF on
+       each lead moved the 10 kOhm ratio by -1.91 points at tt (extracted), against the 0.29 % of
+       the board budget.
+     - medium
+     - Open until the field board is built: the unselected electrode tied to CT; the budget
+       rebuilt from runs.
+     - (field board: 10 kOhm with leads on both pins, every corner; recorded leads run)
+   * - R51
+     - The board's clamps are 05v5 diodes to the macro's VDD; the kit's minesd pad has 11v0 diodes
+       to VDDIO and VSSIO, so the pins are clamped only near VDDIO + 0.6 V.
+     - medium
+     - Open until the field board is built: the pad as drawn (VDDIO 3.3 V) and the macro's own
+       diode pair to VDD and VSS on each pin. Until then the datasheet names the benches' pair as
+       a stand-in.
+     - (field board: every system row on the corrected board; DRC and LVS with the clamps);
+       datasheet, Pads
+   * - R52
+     - Two project rows cannot fail: trig_vsph_frac follows from trig_vsph at 1.71 V, and
+       ratio_200k_logic_low cannot move for its hazard, since SEL is restored to VDDI.
+     - low
+     - Open: each becomes a figure that moves with its case, or goes with its reason here.
+     - (the sign-off configuration)
+   * - R53
+     - Two sizing reasons are wrong: the switch's high-threshold PMOS is not at its shortest
+       allowed L at 0.25 um (the kit bins it from 0.15 um), and the header's L = 0.5 um does not
+       set its leakage (junction-limited from 0.25 um).
+     - low
+     - Open: the comments give the true reason, or the devices are resized with their benches
+       rerun.
+     - (circuits/osavia_sw.spice, circuits/osavia_hdr.spice)
+   * - R54
+     - With the STEM lead in every reference window's timing capacitance, the slow extreme of the
+       reference range (161,430 counts) ends a good reading on err_range with a 30 pF lead.
+     - medium
+     - Open until the field board is built: leads up to 100 pF each; the reference range's top
+       at 181,800 counts.
+     - (field board: logic bench, reference counts on both sides of the top; leads row at 100 pF)
+   * - R55
+     - The planned tie's lag takes about 4 R_tie C_L^2/(C0 + C_L) from every period: 1 kOhm with
+       105 pF is -0.22 % at 10 kOhm ss_cold.
+     - medium
+     - Open until the field board is built: the tie at most 250 Ohm at ss_cold, with a budget
+       term for its lag.
+     - (field board: tie rows; leads row at 100 pF, every corner)
+   * - R56
+     - VDD ramps at the hdr bench's 5 ns step cost about 2 M steps a corner for a 10 ms ramp.
+     - low
+     - Open until the field board is built: the ramps in a deck of their own, the step capped at
+       a two-thousandth of the ramp.
+     - (field board: CI time)
+   * - R57
+     - An off tie may leak 60 nA within the switch's budget, across the selected resistor: -0.72 %
+       at 200 kOhm, in no budget line.
+     - medium
+     - Open until the field board is built: tie leakage at most 5 nA at ff_hot, with its own
+       budget line.
+     - (field board: tie leakage row; board budget)
+   * - R58
+     - The plan's floating-EN row still asked for a passive pull-down, and the complex-stem mode's
+       CB kept the board's clamp pair, which on the kit's pad goes to VDDIO.
+     - low
+     - Open: the floating-EN row is a keeper set low by the power-on detector; CB gets the
+       macro's own diode pair.
+     - (field board; complex-stem mode: C1 switch layout)
+   * - R59
+     - The mixed-signal logic bench's 1.71 V and 1.89 V cases never set the model's vnom, so they
+       run other thresholds than they name (1.296/0.423 V for the 1.35/0.45 V case).
+     - medium
+     - Open: the deck passes vnom at the case's supply; each window's OSC frequency is checked
+       against the threshold formula within 1.5 %.
+     - (bench logic)
+   * - R60
+     - No bench sees a skip of one period: the RTL with SKIP = 1 passes the digital bench in both
+       modes, and the mixed-signal bench takes its window from the RTL's own arm release.
+     - medium
+     - Open: lengthened first periods after each EN rise or SEL change in the digital bench,
+       windows from the macro's own edges, a 100 pF STEM lead case, a planted one-period skip.
+     - (logic benches; a logic fault)
+   * - R61
+     - The mixed-signal bench allows 2 counts a window, so a one-count bias in every window cannot
+       fail it.
+     - low
+     - Open: expected counts from the clock's known edges; 1 count allowed only where an OSC edge
+       falls within a few ns of a clock edge.
+     - (bench logic)
+   * - R62
+     - doc/sequencer.md says a stem error ends the reading before the reference is counted; in the
+       interleaved mode 7 of 8 reference windows run first (10.27 ms for a shorted stem).
+     - low
+     - Open: the document says so, or a per-block stem floor ends the reading at the first block.
+     - (doc/sequencer.md; bench logic)
 
 Block runs for R1, R2 and R3
 ----------------------------
