@@ -91,10 +91,10 @@ Findings
      - recorded run R9 (below); ``make model-records`` (c), a 10 mV step between the windows in
        both orders at the three corners (doc/model.md): 0.0018 %/mV at tt, 0.009 %/mV at ss_cold
    * - R10
-     - The unselected lead's capacitance adds to C0 through its resistor: 0.1 % per pF of STEM
-       capacitance beyond REF's.
+     - The unselected lead's capacitance adds to C0 through its resistor: 0.1 % per pF of
+       capacitance on STEM's lead.
      - medium
-     - Datasheet: leads matched within 3 pF.
+     - Datasheet: each lead under 3 pF to ground.
      - recorded run R10 (below); ``make model-records`` (d), 10 and 30 pF at the three corners:
        -0.083..-0.098 %/pF (doc/model.md)
    * - R11
@@ -672,7 +672,8 @@ no-fault run is ``--at tie=0 --at tset=30e-6 --at twin=120e-6``.
   tracking 0.60..0.64 V/V of the supply against 0.67 for a ratiometric threshold, and the
   trigger's delay partly offsets the rest.
 - **R10.** 30 pF more on STEM moves the ratio by -2.84 and -2.59 points at tt (-0.086..-0.095 %/pF),
-  as estimated. The datasheet will ask for STEM and REF leads matched within 3 pF.
+  as estimated. The datasheet asks for each lead under 3 pF to ground; equal leads do not cancel
+  (R50).
 
 Capacitance across the stem (R25)
 ---------------------------------

@@ -245,7 +245,7 @@ taken for granted.
 |---|---|---|---|---|
 | the macro on the board (5 pF pads, clamps, 1 Ohm supply path), extracted | | 1.75 % (ss_cold) | 0.17 % (ss_cold) | rows ratio_10k, ratio_200k |
 | pad and route resistance | each of STEM and REF under 20 Ohm | 0.20 % | 0.02 % | R/Rstem and R/Rref |
-| lead capacitance to ground | STEM and REF leads matched within 3 pF | 0.29 % | 0.29 % | -0.086 to -0.095 %/pF, recorded run R10 |
+| lead capacitance to ground | each of the STEM and REF leads under 3 pF to ground | 0.29 % | 0.29 % | -0.086 to -0.095 %/pF, recorded run R10 |
 | capacitance across the stem | Rref on a lead identical to the stem's; leads matched within 2 pF | 0.30 % | 0.30 % | -0.10 to -0.15 %/pF (ss_cold to ff_hot), recorded run R25 |
 | supply change within a reading | VDD within 20 mV from the stem's window to the reference's | 0.18 % | 0.18 % | 0.009 %/mV at ss_cold (model), 0.0014 to 0.0019 %/mV at tt (recorded run R9) |
 | supply noise | under 1 mV rms on VDD up to 3 MHz | 0.05 % | 0.05 % | VSPH follows VDD at about 0.6 V/V: 0.6 mV rms at the threshold against the trigger's own 0.1 mV (jitter row), 0.13 % period jitter, 0.016 % rms over 64 periods, three sigma |
@@ -260,9 +260,9 @@ VDD Cx/(C0 + Cx) at each drive edge, which shortens the stem's period by about 1
 thresholds: -0.116 % per pF with C0 = 1 nF. The reference channel sees no such term unless its own
 leads carry the same capacitance. So place Rref at the far end of a lead identical to the stem's
 (the same cable, the same length, laid beside it) with its return on the CT lead: the leads'
-capacitance then appears on both channels and cancels, and only the difference stays in the
-budget above. A capacitance of the stem itself reads as a lower resistance by the same
-sensitivity. Recorded run R25 (extracted, 47 kOhm, `python3 scripts/recorded.py R25`,
+capacitance across each pair then appears on both channels and cancels, and only the difference
+stays in the budget above; their capacitance to ground does not cancel (see Leads). A capacitance
+of the stem itself reads as a lower resistance by the same sensitivity. Recorded run R25 (extracted, 47 kOhm, `python3 scripts/recorded.py R25`,
 doc/design_review.rst):
 
 | capacitance across the stem | corner | ratio error | without it | shift | per pF |
@@ -277,9 +277,11 @@ The measured sensitivity follows the analysis at tt and grows with the supply's 
 (1.89 V); the board budget takes the largest, 0.15 % per pF.
 
 **Leads.** The unselected lead's capacitance loads CT through its resistor, so capacitance on
-STEM beyond REF's moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
+STEM's lead moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
 `make model-records`; the recorded transistor run R10 read -0.086..-0.095 %/pF on the schematic).
-Match the STEM and REF leads within 3 pF (0.3 % at most); a 30 pF unmatched cable costs 2.6 to
+Keep each lead under 3 pF to ground (0.3 % at most). Equal leads do not cancel, because each
+unselected lead loads CT through its own resistor: 30 pF on each lead moved the 10 kOhm ratio by
+-1.91 points at tt (extracted, design review R50). A 30 pF cable on STEM alone costs 2.6 to
 2.9 %.
 
 **Shorted or open stem.** With STEM tied to CT the loop runs at 4.4 MHz (ss_cold) to 9.4 MHz
