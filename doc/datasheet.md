@@ -262,8 +262,8 @@ leads carry the same capacitance. So place Rref at the far end of a lead identic
 (the same cable, the same length, laid beside it) with its return on the CT lead: the leads'
 capacitance across each pair then appears on both channels and cancels, and only the difference
 stays in the budget above; their capacitance to ground does not cancel (see Leads). A capacitance
-of the stem itself reads as a lower resistance by the same sensitivity. Recorded run R25 (extracted, 47 kOhm, `python3 scripts/recorded.py R25`,
-doc/design_review.rst):
+of the stem itself reads as a lower resistance by the same sensitivity. Recorded run R25
+(extracted, 47 kOhm, `python3 scripts/recorded.py R25`, doc/design_review.rst):
 
 | capacitance across the stem | corner | ratio error | without it | shift | per pF |
 |---|---|---|---|---|---|
@@ -276,12 +276,11 @@ doc/design_review.rst):
 The measured sensitivity follows the analysis at tt and grows with the supply's step at ff_hot
 (1.89 V); the board budget takes the largest, 0.15 % per pF.
 
-**Leads.** The unselected lead's capacitance loads CT through its resistor, so capacitance on
-STEM's lead moves the ratio by -0.09 to -0.10 % per pF (model, every corner,
-`make model-records`; the recorded transistor run R10 read -0.086..-0.095 %/pF on the schematic).
-Keep each lead under 3 pF to ground (0.3 % at most). Equal leads do not cancel, because each
-unselected lead loads CT through its own resistor: 30 pF on each lead moved the 10 kOhm ratio by
--1.91 points at tt (extracted, design review R50). A 30 pF cable on STEM alone costs 2.6 to
+**Leads.** Capacitance on STEM's lead moves the ratio by -0.09 to -0.10 % per pF (model, every
+corner, `make model-records`; the recorded transistor run R10 read -0.086..-0.095 %/pF on the
+schematic). Keep each lead under 3 pF to ground (0.3 % at most). Equal leads do not cancel, because
+each unselected lead loads CT through its own resistor: 30 pF on each lead moved the 10 kOhm ratio
+by -1.91 points at tt (extracted, design review R50). A 30 pF cable on STEM alone costs 2.6 to
 2.9 %.
 
 **Shorted or open stem.** With STEM tied to CT the loop runs at 4.4 MHz (ss_cold) to 9.4 MHz
